@@ -3,9 +3,9 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl logic-bench test echo signoff clean
+.PHONY: all rtl layout logic-bench test echo signoff clean
 
-all: rtl
+all: rtl layout
 
 # calibration logic, compiled for ngspice's d_cosim (simulation="ivlng")
 rtl: $(BUILD)/rtl/cal_sar.vvp
@@ -13,6 +13,19 @@ rtl: $(BUILD)/rtl/cal_sar.vvp
 $(BUILD)/rtl/cal_sar.vvp: rtl/cal_sar.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s cal_sar -o $@ $<
+
+# drawn core, magic scripts placing the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS_DRAWN := tia trsw
+
+layout: $(CELLS_DRAWN:%=$(BUILD)/layout/%.gds)
+
+# magic exits 0 after a script error, so the gds itself is the check
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
+	test -s $@ || { tail -20 $(@D)/$*.log; exit 1; }
 
 # self-checking icarus bench around a model of the channel, with the reset test
 logic-bench: $(BUILD)/rtl/cal_sar_tb.vvp
