@@ -6,9 +6,9 @@ xsi_n stb_n strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xsi_p stb_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input isolation
-* the tail node swings about 0.6 V at every strobe and couples through the input pair's
-* gate capacitance. Each gate sits on its own 1 pF behind 10 kohm, so the kick is common
-* mode whatever drives inp and inn (vout has 1 pF, vcm a large filter).
+* the tail swings about 0.6 V at every strobe and kicks back through the pair's gates
+* each gate sits on its own 1 pF behind 10 kohm, so the kick is common mode whatever
+* drives inp and inn
 xrp inp gp vss sky130_fd_pr__res_high_po w=0.69 l=20
 xrn inn gn vss sky130_fd_pr__res_high_po w=0.69 l=20
 xcp gp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

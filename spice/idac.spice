@@ -69,10 +69,10 @@ xnc ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.
 xcpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * binary array
-* units of 1 x 8 um give about 2% current mismatch each (0.2 LSB sigma at the mid-code step).
-* Each unit is its own instance so that it draws its own mismatch. Cascodes scale with the
-* bit to keep every unit at the same drain voltage. The dump switch matches the output
-* switch and returns unused current to vss, so vcm never sees a code-dependent load.
+* 1 x 8 um units, about 2% mismatch each (0.2 lsb sigma at mid-code)
+* every unit is its own instance, so that it draws its own mismatch
+* cascodes scale with the bit, so every unit sits at the same drain voltage
+* the dump switch returns unused current to vss, never to vcm
 * bit 5
 xu5_0 a5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu5_1 a5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -14,9 +14,9 @@ xhold_p hold_t hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xhold_n hold_t hold_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * delay to cell B
-* long devices into gate loads set td. The pfets of stages 1 and 3 and the nfets of stages 2 and 4
-* time the receive edge, the others the transmit edge, so each was trimmed to 10 ns at tt.
-* The sharpening pair restores the edges.
+* long devices into gate loads set td, trimmed to 10 ns at tt for each edge
+* pfets of stages 1 and 3 and nfets of stages 2 and 4 time the receive edge
+* sharpening pair at the end
 xd1p d1 rx_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.82 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd1n d1 rx_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd1c vss d1 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38
@@ -47,9 +47,9 @@ xa_erx a_rx_e hv_hold a_rx_p vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16
 xa_stx a_tx b_tx a_tx_e vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa_srx a_rx b_rx a_rx_e vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* weak keepers, because leakage would pull the floating high node of cell A down by 1 V in about
-* 25 us at ff_hot. At 20 um length each sources about 4 uA, a fiftieth of the pull-down, and fights
-* it for about 1 ns at a transition.
+* weak keepers
+* without them leakage pulls the floating high node of cell A down by 1 V in about 25 us at
+* ff_hot. each sources about 4 uA, a fiftieth of the pull-down, and fights it for about 1 ns.
 xa_ktx a_tx a_rx vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xa_krx a_rx a_tx vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -64,9 +64,9 @@ xb_stx b_tx a_rx b_tx_e vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0
 xb_srx b_rx a_tx b_rx_e vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold bypass
-* while hold is high the series switches are cut and a weak pull-up replaces them, so each cell
-* is a ratioed static shifter that any pull-down can write. A bypass alone carries about 0.6 of a
-* pull-down (ss_cold), enough to keep the static td near the dynamic one.
+* with hold high the series switches are cut and a weak pull-up replaces them, so each cell
+* is a ratioed static shifter that any pull-down can write
+* a bypass carries about 0.6 of a pull-down at ss_cold, which keeps the static td near the dynamic one
 xa_btx a_tx hv_hold_n a_tx_p vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xa_brx a_rx hv_hold_n a_rx_p vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xb_btx b_tx hv_hold_n b_tx_p vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -80,8 +80,8 @@ xh_pl hv_hold hv_hold_n vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1
 
 * vdd loss detector
 * the 50 fF capacitor couples about 0.8 of vdd5 onto vdd_lost against its gate loads
-* vdd_lost rides up with vdd5 on its capacitor and is held there while vdd is absent, so the
-* pull-downs force transmit and hold. It droops about 0.1 mV/us at ff_hot.
+* vdd_lost rides up with vdd5 and is held there while vdd is absent, so the pull-downs force
+* transmit and hold; it droops about 0.1 mV/us at ff_hot
 xl_n vdd_lost vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xl_p vdd_lost vdd5 vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl_c vdd5 vdd_lost sky130_fd_pr__cap_mim_m3_1 w=5 l=5
