@@ -3,7 +3,7 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl layout logic-bench test echo signoff clean
+.PHONY: all rtl layout logic-bench test echo signoff crossings mismatch clean
 
 all: rtl layout
 
@@ -46,12 +46,39 @@ test: $(VENV)/ready logic-bench
 	$(PYTHON) -m pytest -q tests
 
 # the main job: calibration and an echo at the typical corner, with a plot of the record
-echo: $(VENV)/ready rtl
+echo: $(VENV)/ready rtl layout
 	signoff sim signoff/cicrx.toml echo --corner tt --out $(BUILD)/echo
 	$(PYTHON) scripts/plot_echo.py $(BUILD)/echo/spec/echo/tt $(BUILD)/echo_tt.png
 
-signoff: $(VENV)/ready rtl
+signoff: $(VENV)/ready rtl layout
 	signoff run signoff/cicrx.toml
+
+# runs outside ci, recorded with their command in doc/verification.rst, misses too
+CROSSINGS := signoff/crossings/cicrx.toml
+CROSSING_BENCHES := ac loop noise burst ron shifter dac cal bias_loop
+CROSSING_NAMES := ss_cold_low ss_hot_low ff_hot_high ff_low_supply ff_cold
+CROSSING_AT_ss_cold_low := --corner ss_cold_low
+CROSSING_AT_ss_hot_low := --corner ss_hot_low
+CROSSING_AT_ff_hot_high := --corner ff_hot_high
+CROSSING_AT_ff_low_supply := --corner ff_hot --at vdd=1.71 --at vdd5=4.5
+CROSSING_AT_ff_cold := --corner ff_hot --at temp=-20
+CROSSING_TITLE_ss_cold_low := Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
+CROSSING_TITLE_ss_hot_low := Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
+CROSSING_TITLE_ff_hot_high := Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
+CROSSING_TITLE_ff_low_supply := Fast and hot at low supply, passives low (ff, 1.71 V, 4.5 V, 85 C)
+CROSSING_TITLE_ff_cold := Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
+crossing_run = signoff sim $(CROSSINGS) $(CROSSING_BENCHES) $(CROSSING_AT_$(1)) --samples 0 -j 6 --out $(BUILD)/crossings/$(1)
+MISMATCH_RUN := signoff sim signoff/cicrx.toml cal comp --corner ss_cold,ff_hot -j 8 --out $(BUILD)/mismatch
+
+crossings: $(VENV)/ready rtl layout
+	$(foreach name,$(CROSSING_NAMES),$(call crossing_run,$(name)) &&) true
+	$(PYTHON) scripts/record_runs.py --section crossings $(foreach name,$(CROSSING_NAMES),\
+	  --run "$(CROSSING_TITLE_$(name))" "$(call crossing_run,$(name))" $(BUILD)/crossings/$(name)/spec/table.md)
+
+mismatch: $(VENV)/ready rtl layout
+	$(MISMATCH_RUN)
+	$(PYTHON) scripts/record_runs.py --section mismatch \
+	  --run "Mismatch at the slow and fast corners" "$(MISMATCH_RUN)" $(BUILD)/mismatch/spec/table.md
 
 clean:
 	rm -rf $(BUILD)

@@ -1,6 +1,10 @@
 * transimpedance amplifier
 .subckt tia in out fb vcm nbias pbias vdd vss
 
+* the layout adds shorted dummies that LVS drops: one finger at each end of the input pair
+* and of the mirror load, and the outer segment at each end of rf; junction areas and
+* perimeters below are those of the drawn strips, 0.29 um wide
+
 * pbias filter, 800 kHz
 * the current sources are 74 pbias units, so without it the noise of the bias diodes
 * reaches the output with that gain
@@ -9,23 +13,31 @@ xcpb1 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xcpb2 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * stage 1 tail, 40 pbias units, 360 uA with the 9 uA that pbias carries in the channel
-xtail tail pbf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* eight fingers of 20 um, as many and as long as those of xsrc, so the two currents keep the
+* ratio of their widths
+xtail tail pbf vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
 
 * input pair, weak inversion for 2.3 mS at 180 uA; lvt keeps the tail in saturation at ss_cold
-xinn d1 in tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
-xinp d2 vcm tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 ad=58 as=58 pd=400.58 ps=400.58
+* each side is two halves of ten fingers in a row a b b a, so its centroid is the other's
+xinn1 d1 in tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xinp1 d2 vcm tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xinp2 d2 vcm tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xinn2 d1 in tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 * mirror load
 * long for low 1/f noise at 8 MHz, and wide so that its gate sits low enough to leave the
 * pair saturated at ff, 1.71 V, 85 C
-xld1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xld2 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* two-finger units in a row a b b a, like the pair above it
+xld1a d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xld2a d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xld2b d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xld1b d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * stage 2, 34 pbias units for 300 uA
 * lvt like the load and short for a high second pole; the width puts its gate at d1,
 * so the systematic offset stays small over the corners
-xout out d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsrc out pbf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=34 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xout out d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xsrc out pbf vdd vdd sky130_fd_pr__pfet_01v8 w=136 l=1 nf=8 ad=19.72 as=24.65 pd=138.32 ps=172.9
 
 * miller compensation, 1.06 pF and 1.2 kohm
 xrz d2 cz vss sky130_fd_pr__res_high_po_1p41 l=3.97
