@@ -10,8 +10,9 @@ iref 0 iref 10u
 rref iref 0 1meg
 cref iref 0 2p
 
-* transducer, c0 only
-c0 xdcr 0 17.5p
+* transducer, c0 only; vq0 carries its charge
+vq0 xdcr xdcr_c0 0
+c0 xdcr_c0 0 17.5p
 
 * pulser, connected at 260 ns, two 8 MHz cycles 0 to 5 V through 100 ohm from 300 ns, released
 * at 560 ns
@@ -46,7 +47,7 @@ cadc vout 0 1p
 ccmp cmp 0 5f
 
 .control
-save vdd vout xdcr xchan.xcore.tia_in xchan.xcore.vpre xchan.xcore.g_s2
+save vdd vout xdcr xchan.xcore.tia_in xchan.xcore.vpre xchan.xcore.g_s2 vq0#branch
 tran 0.2n 1150n
 
 * baseline just before the burst, switch open
@@ -58,9 +59,9 @@ meas tran err_max max err from=850n to=1150n
 let settle_err_mv = err_max * 1e3
 echo "settle_err_mv = $&settle_err_mv"
 
-* tia input through burst and recovery
-meas tran vin_min min v(xchan.xcore.tia_in) from=300n to=1150n
-meas tran vin_max max v(xchan.xcore.tia_in) from=300n to=1150n
+* tia input from ahead of the hold and rx_gate edges, through burst and recovery
+meas tran vin_min min v(xchan.xcore.tia_in) from=50n to=1150n
+meas tran vin_max max v(xchan.xcore.tia_in) from=50n to=1150n
 echo "vin_min_v = $&vin_min"
 echo "vin_max_v = $&vin_max"
 
@@ -69,13 +70,19 @@ meas tran vpre_before find v(xchan.xcore.vpre) at=569n
 meas tran vpre_low min v(xchan.xcore.vpre) from=570n to=1150n
 let vpre_droop_mv = (vpre_before - vpre_low) * 1e3
 echo "vpre_droop_mv = $&vpre_droop_mv"
-meas tran xdcr_at_s2 find v(xdcr) when v(xchan.xcore.g_s2)=1.0 rise=1
+meas tran t_s2 when v(xchan.xcore.g_s2)=1.0 rise=1
+meas tran xdcr_at_s2 find v(xdcr) at=t_s2
 echo "xdcr_at_s2_v = $&xdcr_at_s2"
 
-* charge into cf when s2 closes, estimated as cf (2.6 pF in tia) times the peak vout step
-meas tran step_max max err from=575n to=700n
-let step_pc = step_max * 2.6
+* charge that the amplifier puts into c0 once s2 closes
+meas tran q_s2 integ i(vq0) from=t_s2 to=1150n
+let step_pc = q_s2 * 1e12
 echo "step_pc = $&step_pc"
+
+* cf (2.0 pF in tia) times the peak vout kick, for comparison
+meas tran step_max max err from=575n to=700n
+let kick_cf_pc = step_max * 2.0
+echo "kick_cf_pc = $&kick_cf_pc"
 
 * time vout spends within 100 mV of either rail
 let clipped = (v(vout) lt 0.1) + (v(vout) gt (v(vdd) - 0.1))

@@ -46,8 +46,10 @@ xron ron_x ron_t ron_bias g1_ron g2_ron gh_ron 0 trsw
 btemp temp_c 0 v=temper
 rtemp temp_c 0 1meg
 
-* the kit's fully-on nfet_g5v0d10v5 has negative thermal noise, so the switch devices
-* are taken out of the .noise sum and replaced by 4kT ron in series with c0
+* the kit's fully-on nfet_g5v0d10v5 has negative thermal noise, so the switch's share of the
+* .noise sum is taken out by benches/noise_switch.py and replaced by 4kT ron in series with c0.
+* the share is every contribution under xchan.xcore.xsw, whatever the devices are called, so
+* the extracted switch is read as the schematic is.
 .control
 
 op
@@ -58,28 +60,20 @@ ac lin 1 1e6 1e6
 let ron = real((v(ron_x) - v(ron_t))/i(vron_meas))
 let kelvin = real(v(temp_c)) + 273.15
 let switch_in = sqrt(4*1.380649e-23*kelvin*ron)*2*pi*8e6*17.5e-12
+let switch_pa = switch_in*1e12
+let ron_ohm = ron
+echo "switch_pa = $&switch_pa"
+echo "ron_ohm = $&ron_ohm"
+echo "freq_hz 8e6 switch_in_a $&switch_in" > noise_params.txt
 
-* squared densities, so the switch's negative share can be subtracted
+* squared densities with every contribution, written whole for the script
 set sqrnoise
 noise v(vout) iin lin 3 7e6 9e6 1
 setplot noise1
-let switch_out = onoise.m.xchan.xcore.xsw.xs1.msky130_fd_pr__nfet_g5v0d10v5 + onoise.m.xchan.xcore.xsw.xs2.msky130_fd_pr__nfet_g5v0d10v5 + onoise.m.xchan.xcore.xsw.xsh.msky130_fd_pr__nfet_g5v0d10v5
-let gain_sq = onoise_spectrum/inoise_spectrum
-let rest_in = (onoise_spectrum - switch_out)/gain_sq
-let rf_out = onoise_r.xchan.xcore.xtia.xrf1.rbody + onoise_r.xchan.xcore.xtia.xrf1.rhead
-let total_in = sqrt(rest_in + ac1.switch_in^2)
 let read_in = sqrt(inoise_spectrum)
-let rf_in = sqrt(4*rf_out/gain_sq)
-
-let in_8mhz_pa = total_in[1]*1e12
-let switch_pa = ac1.switch_in*1e12
 let raw_pa = read_in[1]*1e12
-let rf_pa = rf_in[1]*1e12
-let ron_ohm = ac1.ron
-echo "in_8mhz_pa = $&in_8mhz_pa"
-echo "switch_pa = $&switch_pa"
 echo "noise_raw_pa = $&raw_pa"
-echo "rf_pa = $&rf_pa"
-echo "ron_ohm = $&ron_ohm"
+set filetype=ascii
+write noise_wave.txt
 .endc
 .end

@@ -59,3 +59,9 @@ def read_record(path, names):
     if np.any(np.diff(columns["time"]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     return {name: columns[name.lower()] for name in ("time", *names)}
+
+
+def print_figures(found):
+    """Each figure as 'name = number', the form that signoff reads."""
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")

@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from records import MeasureError, arguments, read_parameters, read_record
+from records import MeasureError, arguments, print_figures, read_parameters, read_record
 
 
 class NotReady(Exception):
@@ -84,8 +84,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"startup_ready: error: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(found)
     return 0
 
 

@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Each failure met while the first cut of the channel was designed is kept
-here with its cause and its fix. Figures come from schematic runs at the
-typical corner unless a corner is named.
+Each failure met while the channel was designed and its core drawn is kept
+here with its cause and its fix. Figures of the first cut come from
+schematic runs at the typical corner unless a corner is named. Figures of
+the drawn core come from ``signoff sim`` runs of the testbench named, with
+tia and trsw extracted.
 
 Transimpedance amplifier
 ------------------------
@@ -28,6 +30,50 @@ Stage currents 10 % low in the channel
    the reference source takes part of iref and the mirror drains sit at
    other voltages than the diode. The tail was raised to 40 units and the
    second-stage source to 34.
+
+Input pair out of saturation at ff, 1.71 V, 85 C
+   The mirror load's gate sat at 0.82 V and the tail at 0.94 V, so the
+   input pair had 0.12 V of drain-source voltage. Noise rose to
+   10.6 pA/rtHz and the offset before trim to 11 mV. The load was widened
+   from 20 to 40 um at l = 2 um, which puts its gate at 0.69 V and leaves the
+   pair 0.23 V. Stage 2 was widened from 8 to 20 um, so its gate still sits
+   at d1 and the systematic offset stays within 3 mV over the corners.
+
+Bandwidth set by the passives
+   With Cf of 2.6 pF the bandwidth was the Rf Cf pole, 10.8 MHz at ss_hot
+   and 10.2 MHz at ff with the passives high. Cf was brought to 2.0 pF. The
+   loop has enough margin for it because the amplifier crosses near 25 MHz
+   in receive with its second pole far above.
+
+Parts the generators could not draw
+   The MIM generator stops at 30 x 30 um and res_high_po comes only in the
+   widths 0.35, 0.69, 1.41, 2.85 and 5.73 um. Cf and the pbias filter are
+   now two MIM units each, and Rf and Rz use 1.41 um with their lengths
+   recomputed from the kit's model (head resistance and body), under the
+   device names that Magic extracts.
+
+Capacitance across every drawn MIM unit
+   Magic extracts about 45 fF between the plates of each 22.36 um MIM unit
+   besides the device itself, so the drawn Cf is about 4 % larger than the
+   schematic's. The extracted bandwidth at ss_hot is 13.7 MHz rather than
+   14.1, under the 14 MHz stretch. The phase margin at ff_hot was kept at
+   62 degrees rather than shrinking the units.
+
+Guard rings from the kit refused the box
+   The kit's well and substrate ring procedures reported a width under
+   0.6 um, because they read the box in internal units while the layout
+   script works in microns. The script switches to internal units around
+   those calls.
+
+Stage-2 gate contacts on alternate sides
+   At l = 0.25 um the generator puts the gate contacts of the two fingers of
+   stage 2 on opposite sides of the diffusion. The gate is looped round the
+   device on metal1 and tapped from the d2 bus.
+
+Floating Cf top plate
+   A shortened metal4 bridge between the Cf top plates no longer met the
+   riser from in, and LVS found one top plate off port in. The bridge was
+   moved down to meet the riser.
 
 Bias and vcm
 ------------
@@ -54,8 +100,39 @@ vcm too slow for the start-up calibration
    (20 uA), which gives 0.4 us with the same 20 pF and still puts the
    divider noise at 8 MHz under 1 nV/rtHz.
 
+Boost loop margin
+   The vpre follower, its drain resistor and the PMOS boost form a loop of
+   30 to 40 dB while the boost carries 1 to 5 mA of precharge. It crossed
+   near 1 GHz with 38.7 degrees at ss_hot. A 0.1 pF MIM from the boost gate
+   (dm) to vpre gives 66.8 degrees or more at every corner. A capacitor from
+   dm to vdd also mends the margin, but it holds the boost on after the
+   precharge and left xdcr 0.71 V at s2 closing.
+
+Precharge budget
+   The plan budgeted xdcr within 50 mV of vcm when s2 closes and 50 mV of
+   droop on vpre. The follower and boost bring xdcr to 0.53 to 0.57 V, 40 to
+   70 mV short of vcm, and vpre droops 0.23 to 0.26 V while it lifts 17.5 pF
+   from 0 V in 10 ns. vpre feeds only the switch, so its droop reaches the
+   TIA only through the residual step, 0.6 to 1.0 pC into Cf. The budget is
+   now that step at most 1.2 pC, because the recovery rows hold with it at
+   every corner with wide margin, and a stronger follower would cost standing
+   current for a figure that no row needs.
+
 Switch and level shifter
 ------------------------
+
+A layout procedure named switch
+   A procedure of the switch's layout script named ``switch`` replaced the
+   Tcl command that the kit's generator uses, so the generator failed while
+   Magic still wrote a GDS and exited 0. The procedure was renamed. The
+   Makefile only checks that the GDS exists, so LVS is what catches a partly
+   built cell.
+
+Finger width picks the model bin
+   11 um fingers fall in another bin of the kit's 5 V model than one 66 um
+   device, which lowered Ron at ss_hot from 76.2 to 74.7 ohm. The schematic
+   lists the fingers (w = 11 um with m) so that it picks the same bin as the
+   extracted fingers.
 
 No break-before-make
    Deriving g_s2 and g_sh from the two nodes of cell B made them switch
@@ -177,3 +254,28 @@ Negative thermal noise of the 5 V switch
    with ``set sqrnoise``, subtracts the switch devices' contributions and
    adds back 4kT Ron of s1 and s2 in series with C0 (switch_pa), with Ron
    measured on a second copy of the switch at the corner's vdd5.
+
+Switch noise read by device name
+   The noise testbench subtracted the switch's share by the schematic names
+   of s1, s2 and sh, which the extracted switch does not have. The share is
+   now the sum of every contribution under the switch instance, summed by
+   ``benches/noise_switch.py`` from the whole noise record, which also checks
+   that the contributions add up to the total.
+
+Input window opened after the switch
+   The burst testbench took the input extremes from the burst on, while the
+   switch opens 100 ns earlier and pulls tia_in down. The window now opens
+   at 50 ns.
+
+Precharge charge undercounted
+   Cf times the output step read 0.21 pC where about 0.8 pC flows into C0.
+   The charge is now integrated from a zero-volt source in series with C0
+   from s2 closing.
+
+Schematic fault after the core was drawn
+   The planted fault that returns Cc straight to the first-stage output is a
+   patch on ``spice/tia.spice``. Once the core is simulated extracted, the
+   patch no longer reaches the simulated netlist and nothing catches it. It
+   stays listed as a miss, and the same slip is planted in the layout script
+   (the Rz riser carried down to d2), where the open-switch phase margin
+   catches it.

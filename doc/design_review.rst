@@ -1,9 +1,10 @@
 Design review
 =============
 
-The channel plan was reviewed twice before the circuits were drawn up. Both
+The channel plan was reviewed twice before the circuits were drawn up, and
+once more after the first landing, before the core was drawn. The first two
 reviews worked concrete cases by hand through the plan, with nothing
-simulated. Each finding below either changed the plan or is carried as an
+simulated. Each finding below either changed the design or is carried as an
 open item in ``signoff/pending``.
 
 First review
@@ -116,3 +117,126 @@ Second review
        corner.
      - startup testbench rows startup_gate_s1, startup_gate_s2,
        startup_input_high and startup_input_low
+
+Review of the first landing and of the drawn core
+-------------------------------------------------
+
+The third review read the first landing's circuits and results, and the plan
+for drawing the core, against the specification. It fitted a closed-form loop
+model to the landing's figures and checked each finding against the kit and
+the flow. The figures in the last column come from the sign-off run that the
+README's results table records, with tia and trsw extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The bandwidth is the Rf Cf pole with a much faster amplifier behind
+       it, so it falls with the passives. It was 10.83 MHz at ss_hot and
+       10.24 MHz at ff, 1.89 V, 85 C with the passives high.
+     - high
+     - Cf down from 2.6 to 2.0 pF with the compensation kept. Extracted, the
+       bandwidth is 13.7 MHz at ss_hot and 13.4 MHz at the high-passive
+       crossing. Nothing but the bottom-plate net runs under Cf or Cc.
+     - bandwidth and peaking rows at every corner, extracted;
+       ``make crossings`` (ff_hot_high)
+   * - B2
+     - Fast and hot at low supply, the mirror load's gate sat at 0.82 V and
+       left the input pair 0.12 V of drain-source voltage. Noise rose to
+       10.6 pA/rtHz and the offset before trim to 11 mV.
+     - medium
+     - Mirror load widened from 20 to 40 um, so its gate sits at 0.69 V and
+       the pair keeps 0.23 V. Stage 2 widened from 8 to 20 um to keep its
+       gate at d1.
+     - rows noise_low_supply, phase_margin_low_supply and
+       phase_margin_open_low_supply (ff_hot at 1.71 V and 4.5 V)
+   * - B3
+     - The bias block closes a replica loop and a vpre follower and boost
+       loop whose stability no testbench showed. The boost loop had 38.7
+       degrees at ss_hot while it carried 3 mA of precharge.
+     - medium
+     - 0.1 pF MIM from the boost gate (dm) to vpre. A capacitor from dm to
+       vdd also mends the margin but holds the boost on after the precharge.
+     - bias_loop testbench, rows bias_loop_phase_margin and
+       bias_boost_phase_margin at every corner
+   * - B4
+     - The burst testbench opened its input-range window at the burst, while
+       the switch opens 100 ns earlier and pulls tia_in down.
+     - low
+     - The window opens at 50 ns, before the rx_gate and hold edges. The
+       startup testbench already takes its extremes over the whole record,
+       and the echo testbench takes none.
+     - rows input_low, input_high, input_low_after_idle and
+       input_high_after_idle
+   * - B5
+     - step_pc was Cf times the peak output step and read 0.21 pC where about
+       0.8 pC flows into the 17.5 pF.
+     - low
+     - step_pc integrates the current of a zero-volt source in series with C0
+       of the testbench's transducer from s2 closing; Cf times the step is
+       kept as kick_cf_pc.
+     - row precharge_step (reported)
+   * - B6
+     - The precharge leaves xdcr 40 to 70 mV short of vcm when s2 closes and
+       vpre droops about 0.25 V, against the 50 mV of the plan's budget.
+     - low
+     - The budget is brought to the measured figure. vpre feeds only the
+       switch, so its droop reaches the TIA only as the residual step, and
+       the recovery rows hold at every corner with that step. The reasoning
+       is in the design notes, Precharge budget.
+     - rows recovery and recovery_after_idle; precharge_droop and
+       precharge_step (reported)
+   * - B7
+     - Several comments written during the first landing were capitalised
+       full sentences.
+     - low
+     - Brought to short lower-case labels and plain notes.
+     - not testable; the files were read once
+   * - D1
+     - The kit's MIM generator stops at 30 x 30 um and res_high_po comes in
+       fixed widths, so the first-cut Cf, pbias filter and 1 um resistors
+       could not be drawn as written.
+     - high
+     - The TIA is written in generator units: Cf and the pbias filter as two
+       MIM units each, Rf and Rz at 1.41 um and the pbias resistor at 0.35 um,
+       under the names that Magic extracts.
+     - lvs of tia and trsw; every channel row on the extracted core
+   * - D2
+     - A pair and tail drawn as many unit devices would multiply the
+       extracted devices and slow every transient.
+     - medium
+     - Measured first: 0.15 CPU-minutes a microsecond on the schematic and
+       0.20 with the core extracted. The pair, tail and stage-2 source are
+       wide fingers, 83 extracted devices in the core.
+     - CPU budget in the verification document; ``.ci/run`` prints the wall
+       time
+   * - D3
+     - Cf near 2 pF could leave 55 degrees or less at ff_hot and at ss, 85 C
+       with the passives low once extracted.
+     - medium
+     - Cf of 2.0 pF keeps 62.3 degrees at ff_hot and 62.8 at ss_hot_low,
+       extracted. The 14 MHz stretch is missed at ss_hot (13.7 MHz), because
+       Magic extracts about 45 fF across each MIM unit besides the device.
+     - phase_margin and peaking rows at every corner, extracted, with
+       ss_hot_low kept as a corner
+   * - D4
+     - The flow's platform sets only its typical Liberty and applies no
+       derate.
+     - medium
+     - open: belongs to the flow script, not built yet
+     - listed in ``signoff/pending`` (flow)
+   * - D5
+     - The extracted switch is one flat subcircuit of renumbered fingers, so
+       a figure that names its devices stops resolving.
+     - low
+     - The noise testbench sums every contribution under the switch
+       instance. The burst charge comes from a source inside the
+       testbench's transducer. No ammeter sits between blocks.
+     - noise and burst testbenches on the extracted switch;
+       ``tests/test_noise_switch.py``

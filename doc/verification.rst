@@ -2,11 +2,19 @@ Verification
 ============
 
 The channel is verified by plain ngspice testbenches in ``benches/``, which
-``signoff run signoff/cicrx.toml`` runs at the four corners of the
-specification and, where matching matters, over fixed-seed mismatch samples
-at tt. Every transistor testbench simulates the schematic netlists with
-junction areas and estimated wire loads. No block is drawn yet, so no figure
-comes from an extracted layout.
+``signoff run signoff/cicrx.toml`` runs at the corners of the configuration
+and, where matching matters, over fixed-seed mismatch samples at tt. The TIA
+core (tia, with Rf, Cf and Cc) and the switch (trsw) are drawn, so every
+testbench that contains them simulates their netlists as Magic extracts them
+from the built GDS, with capacitance only. The level shifter, trim DAC,
+comparator and bias block are still simulated as schematics with junction
+areas and estimated wire loads, as are the top-level wires of the channel.
+
+The corners are tt (1.8 V, 5.0 V, 27 C), ss_cold (1.71 V, 4.5 V, -20 C,
+passives high), ss_hot (1.71 V, 4.5 V, 85 C, passives high), ff_hot (1.89 V,
+5.5 V, 85 C, passives low) and ss_hot_low (1.71 V, 4.5 V, 85 C, passives
+low). The last is the least damped loop once Cf came down, and a passives
+crossing can only be kept as a corner, so every row runs there too.
 
 Testbenches
 -----------
@@ -25,13 +33,17 @@ Testbenches
      - Tian's method at the TIA output, switch closed and open
      - pm_deg, pm_open_deg
    * - noise
-     - ``.noise`` to vout, referred to the xdcr current; the switch's
-       thermal noise is added as 4kT Ron in series with C0
-     - in_8mhz_pa, switch_pa
+     - ``.noise`` to vout, referred to the xdcr current. Every contribution
+       under the switch instance is taken out and replaced by 4kT Ron in
+       series with C0 (``benches/noise_switch.py``)
+     - in_8mhz_pa, switch_pa, noise_raw_pa
    * - burst
      - two-cycle burst with the motional branch removed; ``idle = 1`` starts
-       from a long idle with hold still high at the rx_en rise
-     - settle_err_mv, vin_min_v, vin_max_v, vpre_droop_mv, step_pc, clip_ns
+       from a long idle with hold still high at the rx_en rise. The input
+       window opens at 50 ns, ahead of the rx_gate and hold edges
+     - settle_err_mv, vin_min_v, vin_max_v, vpre_droop_mv, xdcr_at_s2_v,
+       step_pc (charge through C0 from s2 closing), kick_cf_pc (Cf times the
+       output step), clip_ns
    * - cal
      - reset and SAR search, cal_sar in d_cosim
      - cycles, residual_mv, offset_before_mv, vcm_shift_decision_mv
@@ -50,75 +62,144 @@ Testbenches
      - tz_dbohm
    * - ron
      - switch alone at the corner's vdd5 gate drive
-     - ron_ohm, cin_closed_ff
+     - ron_ohm, cin_closed_ff, cin_open_ff
    * - shifter
      - level shifter alone loaded by the switch, hold low and high
      - delay_ns, td_ns, bbm_ns, q_vdd5_pc, istatic_ua, retain_ms
    * - dac
      - trim DAC alone, every code
      - lsb_na, dnl_max_lsb, monotonic, cout_ff, vcm_load_delta_na
+   * - bias_loop
+     - bias block with the switch precharging C0. Tian's method on the
+       replica loop, cut at the pair's gate, and on the vpre follower and
+       boost loop, cut at the boost gate while the boost carries 0.5 to 5 mA
+     - pm_deg, ugf_mhz, pm_boost_deg (the lowest), ugf_boost_mhz
+   * - block (signoff/tia.toml)
+     - TIA core alone, fb tied to out, 17.5 pF source, 1 pF load
+     - tz_1mhz_dbohm, bw_mhz, peaking_db
    * - logic
      - Icarus testbench around a model of the channel, with a reset test
      - failures, unknown_outputs
 
-The echo and start-up figures are taken from the records by
-``benches/echo_tz.py`` and ``benches/startup_ready.py``, which have their
-own tests in ``tests/``.
+The echo, start-up and noise figures are taken from the records by
+``benches/echo_tz.py``, ``benches/startup_ready.py`` and
+``benches/noise_switch.py``, which have their own tests in ``tests/``.
 
-CPU budget
-----------
+Drawn cells
+-----------
 
-The budget is kept in simulated microseconds of the whole channel. The rate
-was measured in the ``signoff run`` whose figures the README gives, from the
-times of each run's deck and log, with eight runs sharing eight cores. One
-ngspice run uses one thread.
+Each drawn cell has a configuration of kind analog of its own, which requires
+zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS
+match with Magic and Netgen, and its rows on the extracted netlist.
 
 .. list-table::
    :header-rows: 1
 
-   * - Testbench
-     - Simulated
-     - CPU time a run
-     - CPU-minutes a microsecond
-   * - echo (tt)
-     - 8.7 us
-     - 60 s
-     - 0.12
-   * - cal (tt and each sample)
-     - 5.6 us
-     - 44 s
-     - 0.13
-   * - startup (each order)
-     - 8.0 us
-     - 58 to 65 s
-     - 0.13
+   * - Cell
+     - Configuration
+     - Rows on the cell alone
+   * - tia
+     - ``signoff/tia.toml``
+     - block_transimpedance, block_bandwidth, block_peaking (block testbench)
+   * - trsw
+     - ``signoff/trsw.toml``
+     - switch_ron, switch_capacitance (ron testbench)
 
-The whole sign-off took 6 minutes of wall time and 43 CPU-minutes on eight
-cores. The rate is about a sixth of the 0.75 CPU-minutes a microsecond that
-was assumed before any bench had run. The startup runs were measured before
-they were lengthened to 9.5 us.
+CPU budget
+----------
+
+The budget is kept in simulated microseconds of the whole channel. One ngspice
+run uses one thread. The rate below was measured on one startup run at tt in
+supply order 0 (9.5 us simulated), the deck that ``signoff sim`` wrote, run
+again by hand under ``/usr/bin/time`` with OMP_NUM_THREADS=1 while other
+simulations shared the machine. User time is about twice the wall time
+because Icarus runs beside ngspice through d_cosim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlists
+     - MOSFETs in the deck
+     - User time
+     - Wall time
+     - CPU-minutes a microsecond
+   * - every block schematic
+     - 331
+     - 88 s
+     - 47 s
+     - 0.15
+   * - tia and trsw extracted
+     - 399
+     - 112 s
+     - 60 s
+     - 0.20
+
+The extracted core costs about 27 % more than the schematic. The input pair,
+tail and stage-2 source are drawn as wide fingers (83 extracted devices in the
+core, 6 of them shorted dummies) rather than as dozens of unit devices.
+
+``.ci/run`` prints the wall time of each ``signoff run``.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest testbench once at the crossings
+of the ranges that the corners leave out, with the drawn cells extracted, and
+writes the tables below from signoff's own tables of each run. Slow and cold
+with the passives low, slow and hot with the passives low, and fast and hot
+with the passives high are corners of ``signoff/crossings/cicrx.toml``, which
+includes the channel's configuration. Fast and hot at low supply and fast and
+cold are ff_hot with its supply or temperature changed. Each table gives, for
+every row, the worst value over that run and whether it was met.
+
+.. begin crossings
+
+Not run yet.
+
+.. end crossings
+
+Mismatch at the slow and fast corners
+-------------------------------------
+
+``make mismatch`` runs the calibration (20 fixed-seed samples) and the
+comparator offset (30 samples) at ss_cold and ff_hot, where the specification
+asks for them only at tt.
+
+.. begin mismatch
+
+Not run yet.
+
+.. end mismatch
 
 Planted faults
 --------------
 
 Each planted fault is a patch in ``tests/faults/`` that signoff applies to a
-copy of the project. The run must turn a passing row into a failing one.
+copy of the project. The run must turn a passing item into a failing one.
 
 .. list-table::
    :header-rows: 1
 
    * - Fault
      - Slip
-     - Row that catches it
-   * - tia_cc_without_rz
-     - Miller capacitor returned straight to the first-stage output, so the
-       nulling resistor is out of its path. The receive phase margin stays
-       above 55 degrees (63 to 65), while the margin with the switch open
-       falls to 10 to 29 degrees.
+     - Item that catches it
+   * - tia_rz_shorted (layout)
+     - the via stack from the top plate of Cc is carried on down to the d2
+       end of Rz, so Cc returns straight to the first-stage output
      - phase_margin_open
+   * - trsw_via_parity (layout)
+     - the lower row of via1 takes the parity of the upper row, which joins
+       xdcr, tia_in and vpre to mid
+     - lvs of trsw
    * - sar_inverted_decision
      - the SAR keeps the trial bit when the comparator reports vout below vcm
      - logic_bench
+   * - tia_cc_without_rz (schematic)
+     - Miller capacitor returned straight to the first-stage output in
+       ``spice/tia.spice``
+     - none since the core is simulated extracted, because the patch no
+       longer reaches the simulated netlist. It stays as a listed miss in
+       ``signoff/pending``
 
-The faults that need the model and the layout are not planted yet and are
+The fault that must move a figure of the model waits for the model and is
 listed in ``signoff/pending``.

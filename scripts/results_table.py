@@ -12,7 +12,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ss_hot_low")
 SOURCES = {"schematic": "schematic", "configured": "schematic", "layout": "extracted layout"}
 
 
@@ -56,16 +56,35 @@ def cells(row, values):
     return texts
 
 
+def drawn(cells_spice):
+    """Source text from the header lines that signoff writes over each cell of a run."""
+    found = sorted(set(re.findall(r"^\* (\w+), extracted by Magic$", Path(cells_spice).read_text(), re.M)))
+    if not found:
+        return "schematic"
+    return "extracted " + " and ".join(found) + ", other blocks schematic"
+
+
+def bench_sources(spec_dir):
+    """Per bench, what its first run simulated; a bench without cells.spice is left out."""
+    found = {}
+    for cells_spice in sorted(Path(spec_dir).glob("*/*/cells.spice")):
+        found.setdefault(cells_spice.parts[-3], drawn(cells_spice))
+    return found
+
+
 def table(config, values_csv):
     with open(values_csv) as stream:
         values = [line for line in csv.reader(stream)][1:]
     sources = {line[0]: SOURCES.get(line[4], line[4]) for line in values if len(line) > 4}
+    by_bench = bench_sources(Path(values_csv).parent)
     lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows(config):
         source = sources.get(row["name"], "")
         if row["name"].startswith("logic_") and source:
             source = "RTL in Icarus"
+        elif source:
+            source = by_bench.get(row["figure"].split(".")[0], source)
         lines.append(f"| {row['name']} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells(row, values)) + f" | {source} |")
     return "\n".join(lines)
 

@@ -13,8 +13,9 @@ def values(*lines):
 
 def test_corner_columns_in_order():
     row = {"name": "bandwidth", "min": 10}
-    found = results_table.cells(row, values("bandwidth,ff_hot,15.8,MHz,schematic", "bandwidth,tt,14.5,MHz,schematic"))
-    assert found == ["14.5", "", "", "15.8"]
+    found = results_table.cells(row, values("bandwidth,ss_hot_low,21.2,MHz,layout", "bandwidth,ff_hot,15.8,MHz,schematic",
+                                            "bandwidth,tt,14.5,MHz,schematic"))
+    assert found == ["14.5", "", "", "15.8", "21.2"]
 
 
 def test_conditions_are_named():
@@ -62,3 +63,15 @@ def test_readme_without_markers_fails(tmp_path):
 def test_missing_values_fail(tmp_path):
     (tmp_path / "README.md").write_text("<!-- results -->\n<!-- /results -->\n")
     assert results_table.main(["--readme", str(tmp_path / "README.md"), "--values", str(tmp_path / "none.csv")]) == 1
+
+
+def test_drawn_cells_are_named(tmp_path):
+    run = tmp_path / "spec" / "ac" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* The cells of bench ac\n* trsw, extracted by Magic\n.subckt trsw a b\n.ends\n"
+                                     "* tia, extracted by Magic\n.subckt tia a b\n.ends\n* bias\n.subckt bias a b\n.ends\n")
+    shifter = tmp_path / "spec" / "shifter" / "tt"
+    shifter.mkdir(parents=True)
+    (shifter / "cells.spice").write_text("* The cells of bench shifter\n* lsdyn\n.subckt lsdyn a b\n.ends\n")
+    found = results_table.bench_sources(tmp_path / "spec")
+    assert found == {"ac": "extracted tia and trsw, other blocks schematic", "shifter": "schematic"}
