@@ -3,7 +3,7 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl layout logic-bench test echo signoff crossings mismatch clean
+.PHONY: all rtl layout layout-plots logic-bench test echo signoff crossings mismatch clean
 
 all: rtl layout
 
@@ -26,6 +26,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
 	test -s $@ || { tail -20 $(@D)/$*.log; exit 1; }
+
+# pictures of the drawn cells in doc/, from the built gds
+layout-plots: layout
+	$(foreach cell,$(CELLS_DRAWN),$(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/layout/$(cell).gds doc/$(cell)_layout.png &&) true
 
 # self-checking icarus bench around a model of the channel, with the reset test
 logic-bench: $(BUILD)/rtl/cal_sar_tb.vvp
@@ -56,18 +60,28 @@ signoff: $(VENV)/ready rtl layout
 # runs outside ci, recorded with their command in doc/verification.rst, misses too
 CROSSINGS := signoff/crossings/cicrx.toml
 CROSSING_BENCHES := ac loop noise burst ron shifter dac cal bias_loop
-CROSSING_NAMES := ss_cold_low ss_hot_low ff_hot_high ff_low_supply ff_cold
+CROSSING_NAMES := ss_cold_low ss_hot_low ff_hot_high ff_low_supply ff_low_supply_dac ff_low_supply_switch ff_cold
 CROSSING_AT_ss_cold_low := --corner ss_cold_low
 CROSSING_AT_ss_hot_low := --corner ss_hot_low
 CROSSING_AT_ff_hot_high := --corner ff_hot_high
 CROSSING_AT_ff_low_supply := --corner ff_hot --at vdd=1.71 --at vdd5=4.5
+CROSSING_AT_ff_low_supply_dac := --corner ff_hot --at vdd=1.71
+CROSSING_AT_ff_low_supply_switch := --corner ff_hot --at vdd5=4.5
 CROSSING_AT_ff_cold := --corner ff_hot --at temp=-20
 CROSSING_TITLE_ss_cold_low := Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
 CROSSING_TITLE_ss_hot_low := Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
 CROSSING_TITLE_ff_hot_high := Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
 CROSSING_TITLE_ff_low_supply := Fast and hot at low supply, passives low (ff, 1.71 V, 4.5 V, 85 C)
+CROSSING_TITLE_ff_low_supply_dac := The trim DAC alone, fast and hot at low supply (ff, 1.71 V, 85 C)
+CROSSING_TITLE_ff_low_supply_switch := The switch alone, fast and hot at low supply (ff, 4.5 V, 85 C)
 CROSSING_TITLE_ff_cold := Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
-crossing_run = signoff sim $(CROSSINGS) $(CROSSING_BENCHES) $(CROSSING_AT_$(1)) --samples 0 -j 6 --out $(BUILD)/crossings/$(1)
+# the switch testbench has no 1.8 V supply and the dac testbench no 5 V supply, so each
+# takes its own low supply in a run of its own
+CROSSING_BENCHES_ff_low_supply := $(filter-out ron dac,$(CROSSING_BENCHES))
+CROSSING_BENCHES_ff_low_supply_dac := dac
+CROSSING_BENCHES_ff_low_supply_switch := ron
+crossing_benches = $(or $(CROSSING_BENCHES_$(1)),$(CROSSING_BENCHES))
+crossing_run = signoff sim $(CROSSINGS) $(call crossing_benches,$(1)) $(CROSSING_AT_$(1)) --samples 0 -j 6 --out $(BUILD)/crossings/$(1)
 MISMATCH_RUN := signoff sim signoff/cicrx.toml cal comp --corner ss_cold,ff_hot -j 8 --out $(BUILD)/mismatch
 
 crossings: $(VENV)/ready rtl layout
@@ -78,7 +92,7 @@ crossings: $(VENV)/ready rtl layout
 mismatch: $(VENV)/ready rtl layout
 	$(MISMATCH_RUN)
 	$(PYTHON) scripts/record_runs.py --section mismatch \
-	  --run "Mismatch at the slow and fast corners" "$(MISMATCH_RUN)" $(BUILD)/mismatch/spec/table.md
+	  --run "Calibration (20 samples) and comparator (30 samples) at ss_cold and ff_hot" "$(MISMATCH_RUN)" $(BUILD)/mismatch/spec/table.md
 
 clean:
 	rm -rf $(BUILD)

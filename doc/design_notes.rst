@@ -32,12 +32,15 @@ Stage currents 10 % low in the channel
    second-stage source to 34.
 
 Input pair out of saturation at ff, 1.71 V, 85 C
-   The mirror load's gate sat at 0.82 V and the tail at 0.94 V, so the
-   input pair had 0.12 V of drain-source voltage. Noise rose to
-   10.6 pA/rtHz and the offset before trim to 11 mV. The load was widened
-   from 20 to 40 um at l = 2 um, which puts its gate at 0.69 V and leaves the
-   pair 0.23 V. Stage 2 was widened from 8 to 20 um, so its gate still sits
-   at d1 and the systematic offset stays within 3 mV over the corners.
+   A crossing run of the first landing gave 10.6 pA/rtHz of noise and 11 mV
+   of offset before trim there. An operating point of the channel on the
+   schematic (ff_hot with vdd at 1.71 V and vdd5 at 4.5 V) showed the mirror
+   load's gate at 0.82 V and the tail at 0.94 V, so the input pair had 0.12 V
+   of drain-source voltage. The load was widened from 20 to 40 um at
+   l = 2 um, which puts its gate at 0.69 V and leaves the pair 0.23 V in the
+   same run. Stage 2 was widened from 8 to 20 um, so its gate still sits at
+   d1 and the systematic offset stays within 3 mV over the corners (ac
+   testbench, vout_offset_mv).
 
 Bandwidth set by the passives
    With Cf of 2.6 pF the bandwidth was the Rf Cf pole, 10.8 MHz at ss_hot

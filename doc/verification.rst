@@ -149,8 +149,12 @@ writes the tables below from signoff's own tables of each run. Slow and cold
 with the passives low, slow and hot with the passives low, and fast and hot
 with the passives high are corners of ``signoff/crossings/cicrx.toml``, which
 includes the channel's configuration. Fast and hot at low supply and fast and
-cold are ff_hot with its supply or temperature changed. Each table gives, for
-every row, the worst value over that run and whether it was met.
+cold are ff_hot with its supply or temperature changed. The switch and DAC
+testbenches have only one of the two supplies, so each takes its low supply
+in a run of its own. Each table gives, for every row, the worst value over
+that run and whether it was met, as signoff wrote it. signoff says "on the
+schematic" whenever any block of a run is a schematic; tia and trsw are
+extracted in every one of these runs.
 
 .. begin crossings
 
@@ -167,7 +171,69 @@ asks for them only at tt.
 
 .. begin mismatch
 
-Not run yet.
+Calibration (20 samples) and comparator (30 samples) at ss_cold and ff_hot
+
+``signoff sim signoff/cicrx.toml cal comp --corner ss_cold,ff_hot -j 8 --out build/mismatch``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - clock cycles from reset release to cal_done
+     - at most 80
+     - 43
+     - cycles
+     - ss_cold
+     - 43
+     - 43
+     - met on the schematic
+   * - \|vout - vcm\| after calibration, comparator offset included, over 20 fixed-seed mismatch samples
+     - at most 10
+     - 3.3516
+     - mV
+     - ff_hot sample 10
+     - 0.0276
+     - 3.3516
+     - met on the schematic
+   * - \|vout - vcm\| after calibration at every corner, nominal devices
+     - at most 10
+     - 0.229
+     - mV
+     - ff_hot
+     - 0.1629
+     - 0.229
+     - met on the schematic
+   * - sigma of the output offset before trim, reported
+     - no limit
+     - 1.981
+     - mV
+     - ss_cold, sigma of 20 samples
+     - 1.9323
+     - 1.981
+     - measured on the schematic (stretch)
+   * - StrongARM comparator input offset sigma
+     - at most 3
+     - 2.0356
+     - mV
+     - ff_hot, sigma of 30 samples
+     - 1.7073
+     - 2.0356
+     - met on the schematic
+   * - largest vcm shift at a comparator decision during the search
+     - at most 1
+     - 0.7569
+     - mV
+     - ff_hot
+     - 0.2253
+     - 0.7569
+     - met on the schematic (stretch)
 
 .. end mismatch
 

@@ -21,7 +21,8 @@ def parse_table(text):
     for line in lines[:1] + lines[2:]:
         if not (line.startswith("|") and line.endswith("|")):
             raise ValueError(f"not a table row: {line}")
-        rows.append([cell.strip() for cell in line[1:-1].split("|")])
+        cells = re.split(r"(?<!\\)\|", line[1:-1])
+        rows.append([cell.strip().replace("\\|", "|") for cell in cells])
     if any(len(row) != len(rows[0]) for row in rows):
         raise ValueError("rows of unequal length")
     if len(rows) < 2:
@@ -33,7 +34,7 @@ def list_table(rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in rows:
         for first, cell in enumerate(row):
-            lines.append(("   * - " if first == 0 else "     - ") + (cell or ".."))
+            lines.append(("   * - " if first == 0 else "     - ") + (cell.replace("|", "\\|") or ".."))
     return lines
 
 

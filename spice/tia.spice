@@ -44,7 +44,7 @@ xrz d2 cz vss sky130_fd_pr__res_high_po_1p41 l=3.97
 xcc cz out sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 * feedback, rf 5.0 kohm in four segments of 1.25 kohm
-* cf 2.0 pF in two units keeps 65 degrees at ff_hot and 14 MHz at ss_hot
+* cf 2.0 pF in two units, 62 degrees at ff_hot and 13.7 MHz at ss_hot once extracted
 xrf1 in f1 vss sky130_fd_pr__res_high_po_1p41 l=4.22
 xrf2 f1 f2 vss sky130_fd_pr__res_high_po_1p41 l=4.22
 xrf3 f2 f3 vss sky130_fd_pr__res_high_po_1p41 l=4.22

@@ -33,6 +33,12 @@ def test_table_keeps_rows_and_order():
     assert rows[2][5] == "missed on the schematic"
 
 
+def test_escaped_pipes_stay_in_their_cell():
+    rows = record_runs.parse_table("| Row | Worst |\n|---|---|\n| \\|vout - vcm\\| after calibration | 3.35 |\n")
+    assert rows[1] == ["|vout - vcm| after calibration", "3.35"]
+    assert record_runs.list_table(rows)[-2] == "   * - \\|vout - vcm\\| after calibration"
+
+
 def test_section_is_replaced_and_the_rest_kept(tmp_path):
     table = tmp_path / "table.md"
     table.write_text(TABLE)

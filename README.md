@@ -164,8 +164,8 @@ layout/tia.tcl and layout/trsw.tcl place the kit's device generators in Magic an
 The input pair is common-centroid (a b b a) with dummies, the mirror load is interdigitated in the
 same pattern, Rf is four equal segments with a dummy at each end, and every MIM has its bottom
 plate on the low-impedance side, none on the input. The 5 V switch devices are multi-finger in
-guard rings, with wide metal on the signal path. scripts/plot_layout.py writes the pictures below
-from the built GDS.
+guard rings, with wide metal on the signal path. `make layout-plots` writes the pictures below
+from the built GDS with scripts/plot_layout.py.
 
 ![tia layout](doc/tia_layout.png) ![trsw layout](doc/trsw_layout.png)
 
