@@ -164,6 +164,19 @@ Retention measure too pessimistic
    uses 20 us windows after that kick has settled, with a 1 uV resolution
    floor, so the figure is a lower bound.
 
+td under 8 ns at ff, -20 C
+   The crossing runs found td of 7.0 to 7.5 ns at ff, 1.89 V, -20 C. The
+   chain of long-device inverters followed the MOS current, which moves
+   about 1.6 times over process and 1.18 times over temperature, so td
+   spread 2.0 times against the 1.875 of its 8 to 15 ns window. Each stage is
+   now a res_high_po resistor into an NMOS gate capacitor. At ss the
+   resistance is high but the thicker oxide and higher threshold lower the
+   capacitance, and ff does the reverse, so td spreads 1.5 times (8.9 to
+   13.3 ns in the shifter testbench over the corners and ff at -20 C). A MIM
+   capacitor was not used because it is high at the same corners as the
+   resistor, and the kit's lvt varactor model overflowed in the first
+   operating point at four of the six conditions.
+
 Unequal td on the two edges
    The delay chain of long devices gave rise and fall delays 2 ns apart.
    The receive and transmit edges are now set separately by the PMOS

@@ -158,7 +158,1340 @@ extracted in every one of these runs.
 
 .. begin crossings
 
-Not run yet.
+Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/crossings/cicrx.toml ac loop noise burst ron shifter dac cal bias_loop --corner ss_cold_low --samples 0 -j 6 --out build/crossings/ss_cold_low``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - transimpedance at 1 MHz from xdcr current to vout
+     - at least 71, at most 77
+     - 72.343
+     - dBohm
+     - ss_cold_low
+     - met on the schematic
+   * - -3 dB bandwidth with the 17.5 pF source
+     - at least 10
+     - 23.657
+     - MHz
+     - ss_cold_low
+     - met on the schematic
+   * - -3 dB bandwidth, stretch goal
+     - at least 14
+     - 23.657
+     - MHz
+     - ss_cold_low
+     - met on the schematic (stretch)
+   * - closed-loop peaking above the 1 MHz transimpedance
+     - at most 1
+     - 0.22626
+     - dB
+     - ss_cold_low
+     - met on the schematic
+   * - TIA loop phase margin with the transducer and switch at its input
+     - at least 55
+     - 64.569
+     - deg
+     - ss_cold_low
+     - met on the schematic
+   * - input-referred current noise at 8 MHz, from .noise
+     - at most 12
+     - 5.8217
+     - pA/rtHz
+     - ss_cold_low
+     - met on the schematic
+   * - input-referred current noise at 8 MHz, stretch goal
+     - at most 8
+     - 5.8217
+     - pA/rtHz
+     - ss_cold_low
+     - met on the schematic (stretch)
+   * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
+     - at most 10
+     - 0.066905
+     - mV
+     - ss_cold_low
+     - met on the schematic
+   * - lowest TIA input voltage through the burst and recovery
+     - at least -0.3
+     - 0.26673
+     - V
+     - ss_cold_low
+     - met on the schematic
+   * - highest TIA input voltage through the burst and recovery
+     - at most 1.98
+     - 0.80175
+     - V
+     - ss_cold_low
+     - met on the schematic
+   * - clock cycles from reset release to cal_done
+     - at most 80
+     - 43
+     - cycles
+     - ss_cold_low
+     - met on the schematic
+   * - \|vout - vcm\| after calibration at every corner, nominal devices
+     - at most 10
+     - 0.1051
+     - mV
+     - ss_cold_low
+     - met on the schematic
+   * - TIA loop phase margin with the switch open, as in transmit and calibration
+     - at least 45
+     - 70.629
+     - deg
+     - ss_cold_low
+     - met on the schematic
+   * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
+     - at most 12
+     - 5.8217
+     - pA/rtHz
+     - ss_cold_low vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
+     - at least 55
+     - 64.569
+     - deg
+     - ss_cold_low vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
+     - at least 45
+     - 70.629
+     - deg
+     - ss_cold_low vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - Ron(s1) + Ron(s2) with the corner's vdd5 on the gates, channel at 0.6 V
+     - at most 100
+     - 53.825
+     - ohm
+     - ss_cold_low
+     - met
+   * - capacitance that the closed switch adds at tia_in
+     - at most 500
+     - 335.13
+     - fF
+     - ss_cold_low
+     - met
+   * - rx_gate rise to g_s1 at half of vdd5, hold low
+     - at most 5
+     - 1.6585
+     - ns
+     - ss_cold_low
+     - met on the schematic
+   * - rx_gate rise to g_s1 at half of vdd5, hold high
+     - at most 5
+     - 2.5383
+     - ns
+     - ss_cold_low
+     - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold low
+     - at least 8, at most 15
+     - 12.008
+     - ns
+     - ss_cold_low
+     - met on the schematic
+   * - g_s1 fall to g_s2 fall, hold low
+     - at least 8, at most 15
+     - 12.443
+     - ns
+     - ss_cold_low
+     - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold high
+     - at least 8, at most 15
+     - 11.705
+     - ns
+     - ss_cold_low
+     - met on the schematic
+   * - sh open before s2 closes, hold low
+     - at least 0.5
+     - 1.8355
+     - ns
+     - ss_cold_low
+     - met on the schematic
+   * - s2 open before sh closes, hold low
+     - at least 0.5
+     - 2.01
+     - ns
+     - ss_cold_low
+     - met on the schematic
+   * - sh open before s2 closes, hold high
+     - at least 0.5
+     - 1.9816
+     - ns
+     - ss_cold_low
+     - met on the schematic
+   * - vdd5 charge for one transition, the larger of rise and fall
+     - at most 10
+     - 2.4572
+     - pC
+     - ss_cold_low
+     - met on the schematic
+   * - settled vdd5 current with hold low, the larger of the two states
+     - at most 0.1
+     - 0.00020513
+     - uA
+     - ss_cold_low
+     - met on the schematic
+   * - retention of the stored state with hold low, at least twice the 10 ms idle time of the logic
+     - at least 20
+     - 475.71
+     - ms
+     - ss_cold_low
+     - met on the schematic
+   * - recovery with hold still high at the rx_en rise and falling 100 ns later
+     - at most 10
+     - 0.00025724
+     - mV
+     - ss_cold_low idle=1
+     - met on the schematic
+   * - highest TIA input voltage, first receive after a long idle
+     - at most 1.98
+     - 0.59144
+     - V
+     - ss_cold_low idle=1
+     - met on the schematic
+   * - lowest TIA input voltage, first receive after a long idle
+     - at least -0.3
+     - 0.54182
+     - V
+     - ss_cold_low idle=1
+     - met on the schematic
+   * - every code step of the trim DAC is positive
+     - at least 1
+     - 1
+     - flag
+     - ss_cold_low
+     - met on the schematic
+   * - capacitance that the trim DAC adds at tia_in
+     - at most 300
+     - 14.209
+     - fF
+     - ss_cold_low
+     - met on the schematic
+   * - change of the vcm load current over all codes
+     - at most 1
+     - 0
+     - nA
+     - ss_cold_low
+     - met on the schematic
+   * - from vdd at 90% until codes 0 and 63 are within one LSB of their final current
+     - at most 2
+     - 1.1543
+     - us
+     - ss_cold_low
+     - met on the schematic
+   * - largest vcm shift at a comparator decision during the search
+     - at most 1
+     - 0.3067
+     - mV
+     - ss_cold_low
+     - met on the schematic (stretch)
+   * - largest droop of vpre while it precharges the transducer
+     - no limit
+     - 271.94
+     - mV
+     - ss_cold_low
+     - measured on the schematic (stretch)
+   * - charge into Cf when s2 closes
+     - no limit
+     - 1.0443
+     - pC
+     - ss_cold_low
+     - measured on the schematic (stretch)
+   * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
+     - at least 45
+     - 80.004
+     - deg
+     - ss_cold_low
+     - met
+   * - lowest phase margin of the vpre follower and boost loop while the boost carries 0.5 to 5 mA of precharge
+     - at least 45
+     - 70.271
+     - deg
+     - ss_cold_low
+     - met
+
+Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/crossings/cicrx.toml ac loop noise burst ron shifter dac cal bias_loop --corner ss_hot_low --samples 0 -j 6 --out build/crossings/ss_hot_low``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - transimpedance at 1 MHz from xdcr current to vout
+     - at least 71, at most 77
+     - 72.703
+     - dBohm
+     - ss_hot_low
+     - met on the schematic
+   * - -3 dB bandwidth with the 17.5 pF source
+     - at least 10
+     - 21.168
+     - MHz
+     - ss_hot_low
+     - met on the schematic
+   * - -3 dB bandwidth, stretch goal
+     - at least 14
+     - 21.168
+     - MHz
+     - ss_hot_low
+     - met on the schematic (stretch)
+   * - closed-loop peaking above the 1 MHz transimpedance
+     - at most 1
+     - 0.40348
+     - dB
+     - ss_hot_low
+     - met on the schematic
+   * - TIA loop phase margin with the transducer and switch at its input
+     - at least 55
+     - 62.799
+     - deg
+     - ss_hot_low
+     - met on the schematic
+   * - input-referred current noise at 8 MHz, from .noise
+     - at most 12
+     - 7.6106
+     - pA/rtHz
+     - ss_hot_low
+     - met on the schematic
+   * - input-referred current noise at 8 MHz, stretch goal
+     - at most 8
+     - 7.6106
+     - pA/rtHz
+     - ss_hot_low
+     - met on the schematic (stretch)
+   * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
+     - at most 10
+     - 0.057786
+     - mV
+     - ss_hot_low
+     - met on the schematic
+   * - lowest TIA input voltage through the burst and recovery
+     - at least -0.3
+     - 0.27772
+     - V
+     - ss_hot_low
+     - met on the schematic
+   * - highest TIA input voltage through the burst and recovery
+     - at most 1.98
+     - 0.74939
+     - V
+     - ss_hot_low
+     - met on the schematic
+   * - clock cycles from reset release to cal_done
+     - at most 80
+     - 43
+     - cycles
+     - ss_hot_low
+     - met on the schematic
+   * - \|vout - vcm\| after calibration at every corner, nominal devices
+     - at most 10
+     - 0.4289
+     - mV
+     - ss_hot_low
+     - met on the schematic
+   * - TIA loop phase margin with the switch open, as in transmit and calibration
+     - at least 45
+     - 68.342
+     - deg
+     - ss_hot_low
+     - met on the schematic
+   * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
+     - at most 12
+     - 7.6106
+     - pA/rtHz
+     - ss_hot_low vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
+     - at least 55
+     - 62.799
+     - deg
+     - ss_hot_low vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
+     - at least 45
+     - 68.342
+     - deg
+     - ss_hot_low vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - Ron(s1) + Ron(s2) with the corner's vdd5 on the gates, channel at 0.6 V
+     - at most 100
+     - 74.716
+     - ohm
+     - ss_hot_low
+     - met
+   * - capacitance that the closed switch adds at tia_in
+     - at most 500
+     - 337.19
+     - fF
+     - ss_hot_low
+     - met
+   * - rx_gate rise to g_s1 at half of vdd5, hold low
+     - at most 5
+     - 1.9423
+     - ns
+     - ss_hot_low
+     - met on the schematic
+   * - rx_gate rise to g_s1 at half of vdd5, hold high
+     - at most 5
+     - 3.0276
+     - ns
+     - ss_hot_low
+     - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold low
+     - at least 8, at most 15
+     - 14.123
+     - ns
+     - ss_hot_low
+     - met on the schematic
+   * - g_s1 fall to g_s2 fall, hold low
+     - at least 8, at most 15
+     - 14.28
+     - ns
+     - ss_hot_low
+     - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold high
+     - at least 8, at most 15
+     - 13.626
+     - ns
+     - ss_hot_low
+     - met on the schematic
+   * - sh open before s2 closes, hold low
+     - at least 0.5
+     - 2.8535
+     - ns
+     - ss_hot_low
+     - met on the schematic
+   * - s2 open before sh closes, hold low
+     - at least 0.5
+     - 2.61
+     - ns
+     - ss_hot_low
+     - met on the schematic
+   * - sh open before s2 closes, hold high
+     - at least 0.5
+     - 2.4859
+     - ns
+     - ss_hot_low
+     - met on the schematic
+   * - vdd5 charge for one transition, the larger of rise and fall
+     - at most 10
+     - 2.7772
+     - pC
+     - ss_hot_low
+     - met on the schematic
+   * - settled vdd5 current with hold low, the larger of the two states
+     - at most 0.1
+     - 0.00071938
+     - uA
+     - ss_hot_low
+     - met on the schematic
+   * - retention of the stored state with hold low, at least twice the 10 ms idle time of the logic
+     - at least 20
+     - 1248.7
+     - ms
+     - ss_hot_low
+     - met on the schematic
+   * - recovery with hold still high at the rx_en rise and falling 100 ns later
+     - at most 10
+     - 9.5587e-05
+     - mV
+     - ss_hot_low idle=1
+     - met on the schematic
+   * - highest TIA input voltage, first receive after a long idle
+     - at most 1.98
+     - 0.60357
+     - V
+     - ss_hot_low idle=1
+     - met on the schematic
+   * - lowest TIA input voltage, first receive after a long idle
+     - at least -0.3
+     - 0.54623
+     - V
+     - ss_hot_low idle=1
+     - met on the schematic
+   * - every code step of the trim DAC is positive
+     - at least 1
+     - 1
+     - flag
+     - ss_hot_low
+     - met on the schematic
+   * - capacitance that the trim DAC adds at tia_in
+     - at most 300
+     - 14.942
+     - fF
+     - ss_hot_low
+     - met on the schematic
+   * - change of the vcm load current over all codes
+     - at most 1
+     - 0
+     - nA
+     - ss_hot_low
+     - met on the schematic
+   * - from vdd at 90% until codes 0 and 63 are within one LSB of their final current
+     - at most 2
+     - 1.0728
+     - us
+     - ss_hot_low
+     - met on the schematic
+   * - largest vcm shift at a comparator decision during the search
+     - at most 1
+     - 0.5384
+     - mV
+     - ss_hot_low
+     - met on the schematic (stretch)
+   * - largest droop of vpre while it precharges the transducer
+     - no limit
+     - 256.13
+     - mV
+     - ss_hot_low
+     - measured on the schematic (stretch)
+   * - charge into Cf when s2 closes
+     - no limit
+     - 0.86669
+     - pC
+     - ss_hot_low
+     - measured on the schematic (stretch)
+   * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
+     - at least 45
+     - 80.379
+     - deg
+     - ss_hot_low
+     - met
+   * - lowest phase margin of the vpre follower and boost loop while the boost carries 0.5 to 5 mA of precharge
+     - at least 45
+     - 63.829
+     - deg
+     - ss_hot_low
+     - met
+
+Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/crossings/cicrx.toml ac loop noise burst ron shifter dac cal bias_loop --corner ff_hot_high --samples 0 -j 6 --out build/crossings/ff_hot_high``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - transimpedance at 1 MHz from xdcr current to vout
+     - at least 71, at most 77
+     - 75.295
+     - dBohm
+     - ff_hot_high
+     - met on the schematic
+   * - -3 dB bandwidth with the 17.5 pF source
+     - at least 10
+     - 13.379
+     - MHz
+     - ff_hot_high
+     - met on the schematic
+   * - -3 dB bandwidth, stretch goal
+     - at least 14
+     - 13.379
+     - MHz
+     - ff_hot_high
+     - missed on the schematic (stretch)
+   * - closed-loop peaking above the 1 MHz transimpedance
+     - at most 1
+     - 0
+     - dB
+     - ff_hot_high
+     - met on the schematic
+   * - TIA loop phase margin with the transducer and switch at its input
+     - at least 55
+     - 73.715
+     - deg
+     - ff_hot_high
+     - met on the schematic
+   * - input-referred current noise at 8 MHz, from .noise
+     - at most 12
+     - 7.7146
+     - pA/rtHz
+     - ff_hot_high
+     - met on the schematic
+   * - input-referred current noise at 8 MHz, stretch goal
+     - at most 8
+     - 7.7146
+     - pA/rtHz
+     - ff_hot_high
+     - met on the schematic (stretch)
+   * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
+     - at most 10
+     - 0.95498
+     - mV
+     - ff_hot_high
+     - met on the schematic
+   * - lowest TIA input voltage through the burst and recovery
+     - at least -0.3
+     - 0.24359
+     - V
+     - ff_hot_high
+     - met on the schematic
+   * - highest TIA input voltage through the burst and recovery
+     - at most 1.98
+     - 0.75875
+     - V
+     - ff_hot_high
+     - met on the schematic
+   * - clock cycles from reset release to cal_done
+     - at most 80
+     - 43
+     - cycles
+     - ff_hot_high
+     - met on the schematic
+   * - \|vout - vcm\| after calibration at every corner, nominal devices
+     - at most 10
+     - 0.5865
+     - mV
+     - ff_hot_high
+     - met on the schematic
+   * - TIA loop phase margin with the switch open, as in transmit and calibration
+     - at least 45
+     - 83.669
+     - deg
+     - ff_hot_high
+     - met on the schematic
+   * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
+     - at most 12
+     - 7.9281
+     - pA/rtHz
+     - ff_hot_high vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
+     - at least 55
+     - 73.429
+     - deg
+     - ff_hot_high vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
+     - at least 45
+     - 86.175
+     - deg
+     - ff_hot_high vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - Ron(s1) + Ron(s2) with the corner's vdd5 on the gates, channel at 0.6 V
+     - at most 100
+     - 61.655
+     - ohm
+     - ff_hot_high
+     - met
+   * - capacitance that the closed switch adds at tia_in
+     - at most 500
+     - 329
+     - fF
+     - ff_hot_high
+     - met
+   * - rx_gate rise to g_s1 at half of vdd5, hold low
+     - at most 5
+     - 1.4654
+     - ns
+     - ff_hot_high
+     - met on the schematic
+   * - rx_gate rise to g_s1 at half of vdd5, hold high
+     - at most 5
+     - 2.2406
+     - ns
+     - ff_hot_high
+     - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold low
+     - at least 8, at most 15
+     - 8.8198
+     - ns
+     - ff_hot_high
+     - met on the schematic
+   * - g_s1 fall to g_s2 fall, hold low
+     - at least 8, at most 15
+     - 8.3637
+     - ns
+     - ff_hot_high
+     - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold high
+     - at least 8, at most 15
+     - 8.1539
+     - ns
+     - ff_hot_high
+     - met on the schematic
+   * - sh open before s2 closes, hold low
+     - at least 0.5
+     - 1.6925
+     - ns
+     - ff_hot_high
+     - met on the schematic
+   * - s2 open before sh closes, hold low
+     - at least 0.5
+     - 1.46
+     - ns
+     - ff_hot_high
+     - met on the schematic
+   * - sh open before s2 closes, hold high
+     - at least 0.5
+     - 1.7274
+     - ns
+     - ff_hot_high
+     - met on the schematic
+   * - vdd5 charge for one transition, the larger of rise and fall
+     - at most 10
+     - 3.7843
+     - pC
+     - ff_hot_high
+     - met on the schematic
+   * - settled vdd5 current with hold low, the larger of the two states
+     - at most 0.1
+     - 0.0054048
+     - uA
+     - ff_hot_high
+     - met on the schematic
+   * - retention of the stored state with hold low, at least twice the 10 ms idle time of the logic
+     - at least 20
+     - 907.96
+     - ms
+     - ff_hot_high
+     - met on the schematic
+   * - recovery with hold still high at the rx_en rise and falling 100 ns later
+     - at most 10
+     - 0.00015453
+     - mV
+     - ff_hot_high idle=1
+     - met on the schematic
+   * - highest TIA input voltage, first receive after a long idle
+     - at most 1.98
+     - 0.67067
+     - V
+     - ff_hot_high idle=1
+     - met on the schematic
+   * - lowest TIA input voltage, first receive after a long idle
+     - at least -0.3
+     - 0.62282
+     - V
+     - ff_hot_high idle=1
+     - met on the schematic
+   * - every code step of the trim DAC is positive
+     - at least 1
+     - 1
+     - flag
+     - ff_hot_high
+     - met on the schematic
+   * - capacitance that the trim DAC adds at tia_in
+     - at most 300
+     - 15.069
+     - fF
+     - ff_hot_high
+     - met on the schematic
+   * - change of the vcm load current over all codes
+     - at most 1
+     - 0
+     - nA
+     - ff_hot_high
+     - met on the schematic
+   * - from vdd at 90% until codes 0 and 63 are within one LSB of their final current
+     - at most 2
+     - 1.0535
+     - us
+     - ff_hot_high
+     - met on the schematic
+   * - largest vcm shift at a comparator decision during the search
+     - at most 1
+     - 0.5639
+     - mV
+     - ff_hot_high
+     - met on the schematic (stretch)
+   * - largest droop of vpre while it precharges the transducer
+     - no limit
+     - 271.96
+     - mV
+     - ff_hot_high
+     - measured on the schematic (stretch)
+   * - charge into Cf when s2 closes
+     - no limit
+     - 0.51055
+     - pC
+     - ff_hot_high
+     - measured on the schematic (stretch)
+   * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
+     - at least 45
+     - 82.975
+     - deg
+     - ff_hot_high
+     - met
+   * - lowest phase margin of the vpre follower and boost loop while the boost carries 0.5 to 5 mA of precharge
+     - at least 45
+     - 72.183
+     - deg
+     - ff_hot_high
+     - met
+
+Fast and hot at low supply, passives low (ff, 1.71 V, 4.5 V, 85 C)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/crossings/cicrx.toml ac loop noise burst shifter cal bias_loop --corner ff_hot --at vdd=1.71 --at vdd5=4.5 --samples 0 -j 6 --out build/crossings/ff_low_supply``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - transimpedance at 1 MHz from xdcr current to vout
+     - at least 71, at most 77
+     - 72.794
+     - dBohm
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - -3 dB bandwidth with the 17.5 pF source
+     - at least 10
+     - 19.696
+     - MHz
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - -3 dB bandwidth, stretch goal
+     - at least 14
+     - 19.696
+     - MHz
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic (stretch)
+   * - closed-loop peaking above the 1 MHz transimpedance
+     - at most 1
+     - 0.46004
+     - dB
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - TIA loop phase margin with the transducer and switch at its input
+     - at least 55
+     - 62.658
+     - deg
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - input-referred current noise at 8 MHz, from .noise
+     - at most 12
+     - 8.0547
+     - pA/rtHz
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - input-referred current noise at 8 MHz, stretch goal
+     - at most 8
+     - 8.0547
+     - pA/rtHz
+     - ff_hot vdd=1.71 vdd5=4.5
+     - missed on the schematic (stretch)
+   * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
+     - at most 10
+     - 0.037642
+     - mV
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - lowest TIA input voltage through the burst and recovery
+     - at least -0.3
+     - 0.25556
+     - V
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - highest TIA input voltage through the burst and recovery
+     - at most 1.98
+     - 0.69829
+     - V
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - clock cycles from reset release to cal_done
+     - at most 80
+     - 43
+     - cycles
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - \|vout - vcm\| after calibration at every corner, nominal devices
+     - at most 10
+     - 0.431
+     - mV
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - TIA loop phase margin with the switch open, as in transmit and calibration
+     - at least 45
+     - 73.804
+     - deg
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
+     - at most 12
+     - 8.0547
+     - pA/rtHz
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
+     - at least 55
+     - 62.658
+     - deg
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
+     - at least 45
+     - 73.804
+     - deg
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - rx_gate rise to g_s1 at half of vdd5, hold low
+     - at most 5
+     - 1.6324
+     - ns
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - rx_gate rise to g_s1 at half of vdd5, hold high
+     - at most 5
+     - 2.5352
+     - ns
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold low
+     - at least 8, at most 15
+     - 10.603
+     - ns
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - g_s1 fall to g_s2 fall, hold low
+     - at least 8, at most 15
+     - 10.711
+     - ns
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold high
+     - at least 8, at most 15
+     - 9.7302
+     - ns
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - sh open before s2 closes, hold low
+     - at least 0.5
+     - 2.3863
+     - ns
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - s2 open before sh closes, hold low
+     - at least 0.5
+     - 1.92
+     - ns
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - sh open before s2 closes, hold high
+     - at least 0.5
+     - 2.2706
+     - ns
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - vdd5 charge for one transition, the larger of rise and fall
+     - at most 10
+     - 2.8603
+     - pC
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - settled vdd5 current with hold low, the larger of the two states
+     - at most 0.1
+     - 0.0036651
+     - uA
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - retention of the stored state with hold low, at least twice the 10 ms idle time of the logic
+     - at least 20
+     - 9988
+     - ms
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - recovery with hold still high at the rx_en rise and falling 100 ns later
+     - at most 10
+     - 0.0011584
+     - mV
+     - ff_hot idle=1 vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - highest TIA input voltage, first receive after a long idle
+     - at most 1.98
+     - 0.60432
+     - V
+     - ff_hot idle=1 vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - lowest TIA input voltage, first receive after a long idle
+     - at least -0.3
+     - 0.53848
+     - V
+     - ff_hot idle=1 vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - largest vcm shift at a comparator decision during the search
+     - at most 1
+     - 0.5808
+     - mV
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic (stretch)
+   * - largest droop of vpre while it precharges the transducer
+     - no limit
+     - 241.29
+     - mV
+     - ff_hot vdd=1.71 vdd5=4.5
+     - measured on the schematic (stretch)
+   * - charge into Cf when s2 closes
+     - no limit
+     - 0.9381
+     - pC
+     - ff_hot vdd=1.71 vdd5=4.5
+     - measured on the schematic (stretch)
+   * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
+     - at least 45
+     - 80.982
+     - deg
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met
+   * - lowest phase margin of the vpre follower and boost loop while the boost carries 0.5 to 5 mA of precharge
+     - at least 45
+     - 64.774
+     - deg
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met
+
+The trim DAC alone, fast and hot at low supply (ff, 1.71 V, 85 C)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/crossings/cicrx.toml dac --corner ff_hot --at vdd=1.71 --samples 0 -j 6 --out build/crossings/ff_low_supply_dac``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - every code step of the trim DAC is positive
+     - at least 1
+     - 1
+     - flag
+     - ff_hot vdd=1.71
+     - met on the schematic
+   * - capacitance that the trim DAC adds at tia_in
+     - at most 300
+     - 15.559
+     - fF
+     - ff_hot vdd=1.71
+     - met on the schematic
+   * - change of the vcm load current over all codes
+     - at most 1
+     - 0
+     - nA
+     - ff_hot vdd=1.71
+     - met on the schematic
+   * - from vdd at 90% until codes 0 and 63 are within one LSB of their final current
+     - at most 2
+     - 0.94368
+     - us
+     - ff_hot vdd=1.71
+     - met on the schematic
+
+The switch alone, fast and hot at low supply (ff, 4.5 V, 85 C)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/crossings/cicrx.toml ron --corner ff_hot --at vdd5=4.5 --samples 0 -j 6 --out build/crossings/ff_low_supply_switch``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - Ron(s1) + Ron(s2) with the corner's vdd5 on the gates, channel at 0.6 V
+     - at most 100
+     - 69.035
+     - ohm
+     - ff_hot vdd5=4.5
+     - met
+   * - capacitance that the closed switch adds at tia_in
+     - at most 500
+     - 328.27
+     - fF
+     - ff_hot vdd5=4.5
+     - met
+
+Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/crossings/cicrx.toml ac loop noise burst ron shifter dac cal bias_loop --corner ff_hot --at temp=-20 --samples 0 -j 6 --out build/crossings/ff_cold``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - transimpedance at 1 MHz from xdcr current to vout
+     - at least 71, at most 77
+     - 72.47
+     - dBohm
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - -3 dB bandwidth with the 17.5 pF source
+     - at least 10
+     - 23.267
+     - MHz
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - -3 dB bandwidth, stretch goal
+     - at least 14
+     - 23.267
+     - MHz
+     - ff_hot temp=-20.0
+     - met on the schematic (stretch)
+   * - closed-loop peaking above the 1 MHz transimpedance
+     - at most 1
+     - 0.207
+     - dB
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - TIA loop phase margin with the transducer and switch at its input
+     - at least 55
+     - 64.884
+     - deg
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - input-referred current noise at 8 MHz, from .noise
+     - at most 12
+     - 5.9968
+     - pA/rtHz
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - input-referred current noise at 8 MHz, stretch goal
+     - at most 8
+     - 5.9968
+     - pA/rtHz
+     - ff_hot temp=-20.0
+     - met on the schematic (stretch)
+   * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
+     - at most 10
+     - 0.05692
+     - mV
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - lowest TIA input voltage through the burst and recovery
+     - at least -0.3
+     - 0.199
+     - V
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - highest TIA input voltage through the burst and recovery
+     - at most 1.98
+     - 0.8523
+     - V
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - clock cycles from reset release to cal_done
+     - at most 80
+     - 43
+     - cycles
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - \|vout - vcm\| after calibration at every corner, nominal devices
+     - at most 10
+     - 0.14
+     - mV
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - TIA loop phase margin with the switch open, as in transmit and calibration
+     - at least 45
+     - 74.067
+     - deg
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
+     - at most 12
+     - 6.0826
+     - pA/rtHz
+     - ff_hot temp=-20.0 vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
+     - at least 55
+     - 64.657
+     - deg
+     - ff_hot temp=-20.0 vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
+     - at least 45
+     - 74.35
+     - deg
+     - ff_hot temp=-20.0 vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - Ron(s1) + Ron(s2) with the corner's vdd5 on the gates, channel at 0.6 V
+     - at most 100
+     - 46.063
+     - ohm
+     - ff_hot temp=-20.0
+     - met
+   * - capacitance that the closed switch adds at tia_in
+     - at most 500
+     - 327.29
+     - fF
+     - ff_hot temp=-20.0
+     - met
+   * - rx_gate rise to g_s1 at half of vdd5, hold low
+     - at most 5
+     - 1.2413
+     - ns
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - rx_gate rise to g_s1 at half of vdd5, hold high
+     - at most 5
+     - 1.8759
+     - ns
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold low
+     - at least 8, at most 15
+     - 7.4593
+     - ns
+     - ff_hot temp=-20.0
+     - missed on the schematic
+   * - g_s1 fall to g_s2 fall, hold low
+     - at least 8, at most 15
+     - 7.072
+     - ns
+     - ff_hot temp=-20.0
+     - missed on the schematic
+   * - g_s1 rise to g_s2 rise, hold high
+     - at least 8, at most 15
+     - 6.9853
+     - ns
+     - ff_hot temp=-20.0
+     - missed on the schematic
+   * - sh open before s2 closes, hold low
+     - at least 0.5
+     - 1.3631
+     - ns
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - s2 open before sh closes, hold low
+     - at least 0.5
+     - 1.13
+     - ns
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - sh open before s2 closes, hold high
+     - at least 0.5
+     - 1.3186
+     - ns
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - vdd5 charge for one transition, the larger of rise and fall
+     - at most 10
+     - 3.4286
+     - pC
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - settled vdd5 current with hold low, the larger of the two states
+     - at most 0.1
+     - 0.00033385
+     - uA
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - retention of the stored state with hold low, at least twice the 10 ms idle time of the logic
+     - at least 20
+     - 9990
+     - ms
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - recovery with hold still high at the rx_en rise and falling 100 ns later
+     - at most 10
+     - 0.00022787
+     - mV
+     - ff_hot idle=1 temp=-20.0
+     - met on the schematic
+   * - highest TIA input voltage, first receive after a long idle
+     - at most 1.98
+     - 0.65479
+     - V
+     - ff_hot idle=1 temp=-20.0
+     - met on the schematic
+   * - lowest TIA input voltage, first receive after a long idle
+     - at least -0.3
+     - 0.6106
+     - V
+     - ff_hot idle=1 temp=-20.0
+     - met on the schematic
+   * - every code step of the trim DAC is positive
+     - at least 1
+     - 1
+     - flag
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - capacitance that the trim DAC adds at tia_in
+     - at most 300
+     - 14.295
+     - fF
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - change of the vcm load current over all codes
+     - at most 1
+     - 0
+     - nA
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - from vdd at 90% until codes 0 and 63 are within one LSB of their final current
+     - at most 2
+     - 1.0377
+     - us
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - largest vcm shift at a comparator decision during the search
+     - at most 1
+     - 0.5151
+     - mV
+     - ff_hot temp=-20.0
+     - met on the schematic (stretch)
+   * - largest droop of vpre while it precharges the transducer
+     - no limit
+     - 256.14
+     - mV
+     - ff_hot temp=-20.0
+     - measured on the schematic (stretch)
+   * - charge into Cf when s2 closes
+     - no limit
+     - 0.7588
+     - pC
+     - ff_hot temp=-20.0
+     - measured on the schematic (stretch)
+   * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
+     - at least 45
+     - 78.55
+     - deg
+     - ff_hot temp=-20.0
+     - met
+   * - lowest phase margin of the vpre follower and boost loop while the boost carries 0.5 to 5 mA of precharge
+     - at least 45
+     - 66.888
+     - deg
+     - ff_hot temp=-20.0
+     - met
 
 .. end crossings
 
@@ -172,6 +1505,7 @@ asks for them only at tt.
 .. begin mismatch
 
 Calibration (20 samples) and comparator (30 samples) at ss_cold and ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim signoff/cicrx.toml cal comp --corner ss_cold,ff_hot -j 8 --out build/mismatch``
 
@@ -183,56 +1517,42 @@ Calibration (20 samples) and comparator (30 samples) at ss_cold and ff_hot
      - Worst
      - Unit
      - Where
-     - Least
-     - Greatest
      - Status
    * - clock cycles from reset release to cal_done
      - at most 80
      - 43
      - cycles
      - ss_cold
-     - 43
-     - 43
      - met on the schematic
    * - \|vout - vcm\| after calibration, comparator offset included, over 20 fixed-seed mismatch samples
      - at most 10
      - 3.3516
      - mV
      - ff_hot sample 10
-     - 0.0276
-     - 3.3516
      - met on the schematic
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
      - 0.229
      - mV
      - ff_hot
-     - 0.1629
-     - 0.229
      - met on the schematic
    * - sigma of the output offset before trim, reported
      - no limit
      - 1.981
      - mV
      - ss_cold, sigma of 20 samples
-     - 1.9323
-     - 1.981
      - measured on the schematic (stretch)
    * - StrongARM comparator input offset sigma
      - at most 3
      - 2.0356
      - mV
      - ff_hot, sigma of 30 samples
-     - 1.7073
-     - 2.0356
      - met on the schematic
    * - largest vcm shift at a comparator decision during the search
      - at most 1
      - 0.7569
      - mV
      - ff_hot
-     - 0.2253
-     - 0.7569
      - met on the schematic (stretch)
 
 .. end mismatch

@@ -11,6 +11,9 @@ import re
 import sys
 from pathlib import Path
 
+# the least and greatest of a run at one condition repeat its worst
+COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Status")
+
 
 def parse_table(text):
     """Rows of a Markdown pipe table, header first."""
@@ -30,6 +33,15 @@ def parse_table(text):
     return rows
 
 
+def columns(rows):
+    """The rows cut to COLUMNS, in that order."""
+    missing = [name for name in COLUMNS if name not in rows[0]]
+    if missing:
+        raise ValueError(f"table lacks the columns {', '.join(missing)}")
+    index = [rows[0].index(name) for name in COLUMNS]
+    return [[row[i] for i in index] for row in rows]
+
+
 def list_table(rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in rows:
@@ -41,7 +53,8 @@ def list_table(rows):
 def section(runs):
     lines = []
     for title, command, table in runs:
-        lines += [title, "", f"``{command}``", ""] + list_table(parse_table(Path(table).read_text())) + [""]
+        lines += [title, "~" * len(title), "", f"``{command}``", ""]
+        lines += list_table(columns(parse_table(Path(table).read_text()))) + [""]
     return lines
 
 

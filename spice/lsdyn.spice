@@ -14,21 +14,21 @@ xhold_p hold_t hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xhold_n hold_t hold_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * delay to cell B
-* long devices into gate loads set td, trimmed to 10 ns at tt for each edge
-* pfets of stages 1 and 3 and nfets of stages 2 and 4 time the receive edge
-* sharpening pair at the end
-xd1p d1 rx_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.82 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd1n d1 rx_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd1c vss d1 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38
-xd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.65 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd2c vss d2 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38
-xd3p d3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.82 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd3n d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd3c vss d3 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38
-xd4p d4 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd4n d4 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.65 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd4c vss d4 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.41 as=0.41 pd=3.38 ps=3.38
+* each stage is a poly resistor into a gate capacitor. R times C moves about 1.4 times over the
+* corners against about 2 for the MOS current, because ss raises R but thickens the oxide and
+* lifts the threshold, which lowers C, and ff does the reverse.
+* 76 um of res_high_po (77 k) into a 5 um by 2.5 um gate, about 5 ns a stage at tt
+* xd2 trips high and xd4 low, which speeds the receive edge by about 1.6 ns against the transmit
+* edge to match the extra wait of g_s2 for g_sh
+xd1r rx_b d1 vss sky130_fd_pr__res_high_po w=0.35 l=76
+xd1c vss d1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd3r d2 d3 vss sky130_fd_pr__res_high_po w=0.35 l=76
+xd3c vss d3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xd4p d4 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4n d4 d3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sharpening pair
 xd5p rxd d4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd5n rxd d4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xd6p rxd_b rxd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

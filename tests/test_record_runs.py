@@ -50,6 +50,7 @@ def test_section_is_replaced_and_the_rest_kept(tmp_path):
     assert "old text" not in text
     assert "``make crossings``" in text
     assert "     - missed on the schematic" in text
+    assert "Passives\n~~~~~~~~\n" in text
     assert text.index("9.7") > text.index("61.2")
     assert text.endswith("Planted faults\n--------------\n")
 
@@ -69,6 +70,17 @@ def test_missing_markers_fail(tmp_path):
     doc.write_text("Verification\n")
     assert record_runs.main(["--doc", str(doc), "--section", "crossings",
                              "--run", "Passives", "make crossings", str(table)]) == 1
+
+
+def test_columns_are_kept_in_order():
+    rows = record_runs.columns(record_runs.parse_table(TABLE))
+    assert rows[0] == ["Row", "Limit", "Worst", "Unit", "Where", "Status"]
+    assert rows[1][2] == "61.2"
+
+
+def test_missing_column_fails():
+    with pytest.raises(ValueError):
+        record_runs.columns([["Row", "Worst"], ["a", "1"]])
 
 
 @pytest.mark.parametrize("text", ["", "no table here\n", "| a | b |\n| c | d |\n",
