@@ -216,19 +216,19 @@ Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
      - met on the schematic (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.066905
+     - 0.044175
      - mV
      - ss_cold_low
      - met on the schematic
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.26673
+     - 0.26248
      - V
      - ss_cold_low
      - met on the schematic
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.80175
+     - 0.80374
      - V
      - ss_cold_low
      - met on the schematic
@@ -282,85 +282,103 @@ Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
      - met
    * - rx_gate rise to g_s1 at half of vdd5, hold low
      - at most 5
-     - 1.6585
+     - 1.6801
      - ns
      - ss_cold_low
      - met on the schematic
    * - rx_gate rise to g_s1 at half of vdd5, hold high
      - at most 5
-     - 2.5383
+     - 2.5574
      - ns
      - ss_cold_low
      - met on the schematic
    * - g_s1 rise to g_s2 rise, hold low
      - at least 8, at most 15
-     - 12.008
+     - 10.057
      - ns
      - ss_cold_low
      - met on the schematic
    * - g_s1 fall to g_s2 fall, hold low
      - at least 8, at most 15
-     - 12.443
+     - 9.4065
      - ns
      - ss_cold_low
      - met on the schematic
    * - g_s1 rise to g_s2 rise, hold high
      - at least 8, at most 15
-     - 11.705
+     - 10.061
      - ns
      - ss_cold_low
      - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold low, ff at -20 C
+     - at least 8, at most 15
+     - 10.057
+     - ns
+     - ss_cold_low temp=-20
+     - met on the schematic
+   * - g_s1 fall to g_s2 fall, hold low, ff at -20 C
+     - at least 8, at most 15
+     - 9.4065
+     - ns
+     - ss_cold_low temp=-20
+     - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold high, ff at -20 C
+     - at least 8, at most 15
+     - 10.061
+     - ns
+     - ss_cold_low temp=-20
+     - met on the schematic
    * - sh open before s2 closes, hold low
      - at least 0.5
-     - 1.8355
+     - 2.1899
      - ns
      - ss_cold_low
      - met on the schematic
    * - s2 open before sh closes, hold low
      - at least 0.5
-     - 2.01
+     - 2.28
      - ns
      - ss_cold_low
      - met on the schematic
    * - sh open before s2 closes, hold high
      - at least 0.5
-     - 1.9816
+     - 2.0437
      - ns
      - ss_cold_low
      - met on the schematic
    * - vdd5 charge for one transition, the larger of rise and fall
      - at most 10
-     - 2.4572
+     - 2.4871
      - pC
      - ss_cold_low
      - met on the schematic
    * - settled vdd5 current with hold low, the larger of the two states
      - at most 0.1
-     - 0.00020513
+     - 0.00024085
      - uA
      - ss_cold_low
      - met on the schematic
    * - retention of the stored state with hold low, at least twice the 10 ms idle time of the logic
      - at least 20
-     - 475.71
+     - 1110
      - ms
      - ss_cold_low
      - met on the schematic
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 0.00025724
+     - 0.0002637
      - mV
      - ss_cold_low idle=1
      - met on the schematic
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.59144
+     - 0.59805
      - V
      - ss_cold_low idle=1
      - met on the schematic
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.54182
+     - 0.53514
      - V
      - ss_cold_low idle=1
      - met on the schematic
@@ -388,24 +406,6 @@ Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
      - us
      - ss_cold_low
      - met on the schematic
-   * - largest vcm shift at a comparator decision during the search
-     - at most 1
-     - 0.3067
-     - mV
-     - ss_cold_low
-     - met on the schematic (stretch)
-   * - largest droop of vpre while it precharges the transducer
-     - no limit
-     - 271.94
-     - mV
-     - ss_cold_low
-     - measured on the schematic (stretch)
-   * - charge into Cf when s2 closes
-     - no limit
-     - 1.0443
-     - pC
-     - ss_cold_low
-     - measured on the schematic (stretch)
    * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
      - at least 45
      - 80.004
@@ -418,6 +418,24 @@ Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
      - deg
      - ss_cold_low
      - met
+   * - largest vcm shift at a comparator decision during the search
+     - at most 1
+     - 0.3029
+     - mV
+     - ss_cold_low
+     - met on the schematic (stretch)
+   * - largest droop of vpre while it precharges the transducer
+     - no limit
+     - 276.51
+     - mV
+     - ss_cold_low
+     - measured on the schematic (stretch)
+   * - charge into Cf when s2 closes
+     - no limit
+     - 1.1237
+     - pC
+     - ss_cold_low
+     - measured on the schematic (stretch)
 
 Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -477,19 +495,19 @@ Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
      - met on the schematic (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.057786
+     - 0.041192
      - mV
      - ss_hot_low
      - met on the schematic
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.27772
+     - 0.26906
      - V
      - ss_hot_low
      - met on the schematic
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.74939
+     - 0.75485
      - V
      - ss_hot_low
      - met on the schematic
@@ -543,85 +561,103 @@ Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
      - met
    * - rx_gate rise to g_s1 at half of vdd5, hold low
      - at most 5
-     - 1.9423
+     - 1.9453
      - ns
      - ss_hot_low
      - met on the schematic
    * - rx_gate rise to g_s1 at half of vdd5, hold high
      - at most 5
-     - 3.0276
+     - 3.0306
      - ns
      - ss_hot_low
      - met on the schematic
    * - g_s1 rise to g_s2 rise, hold low
      - at least 8, at most 15
-     - 14.123
+     - 10.385
      - ns
      - ss_hot_low
      - met on the schematic
    * - g_s1 fall to g_s2 fall, hold low
      - at least 8, at most 15
-     - 14.28
+     - 8.8756
      - ns
      - ss_hot_low
      - met on the schematic
    * - g_s1 rise to g_s2 rise, hold high
      - at least 8, at most 15
-     - 13.626
+     - 9.4543
      - ns
      - ss_hot_low
      - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold low, ff at -20 C
+     - at least 8, at most 15
+     - 10.057
+     - ns
+     - ss_hot_low temp=-20
+     - met on the schematic
+   * - g_s1 fall to g_s2 fall, hold low, ff at -20 C
+     - at least 8, at most 15
+     - 9.4065
+     - ns
+     - ss_hot_low temp=-20
+     - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold high, ff at -20 C
+     - at least 8, at most 15
+     - 10.061
+     - ns
+     - ss_hot_low temp=-20
+     - met on the schematic
    * - sh open before s2 closes, hold low
      - at least 0.5
-     - 2.8535
+     - 2.4817
      - ns
      - ss_hot_low
      - met on the schematic
    * - s2 open before sh closes, hold low
      - at least 0.5
-     - 2.61
+     - 2.74
      - ns
      - ss_hot_low
      - met on the schematic
    * - sh open before s2 closes, hold high
      - at least 0.5
-     - 2.4859
+     - 2.3859
      - ns
      - ss_hot_low
      - met on the schematic
    * - vdd5 charge for one transition, the larger of rise and fall
      - at most 10
-     - 2.7772
+     - 2.6076
      - pC
      - ss_hot_low
      - met on the schematic
    * - settled vdd5 current with hold low, the larger of the two states
      - at most 0.1
-     - 0.00071938
+     - 0.00064788
      - uA
      - ss_hot_low
      - met on the schematic
    * - retention of the stored state with hold low, at least twice the 10 ms idle time of the logic
      - at least 20
-     - 1248.7
+     - 713.54
      - ms
      - ss_hot_low
      - met on the schematic
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 9.5587e-05
+     - 0.00028837
      - mV
      - ss_hot_low idle=1
      - met on the schematic
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.60357
+     - 0.59076
      - V
      - ss_hot_low idle=1
      - met on the schematic
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.54623
+     - 0.52162
      - V
      - ss_hot_low idle=1
      - met on the schematic
@@ -649,24 +685,6 @@ Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
      - us
      - ss_hot_low
      - met on the schematic
-   * - largest vcm shift at a comparator decision during the search
-     - at most 1
-     - 0.5384
-     - mV
-     - ss_hot_low
-     - met on the schematic (stretch)
-   * - largest droop of vpre while it precharges the transducer
-     - no limit
-     - 256.13
-     - mV
-     - ss_hot_low
-     - measured on the schematic (stretch)
-   * - charge into Cf when s2 closes
-     - no limit
-     - 0.86669
-     - pC
-     - ss_hot_low
-     - measured on the schematic (stretch)
    * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
      - at least 45
      - 80.379
@@ -679,6 +697,24 @@ Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
      - deg
      - ss_hot_low
      - met
+   * - largest vcm shift at a comparator decision during the search
+     - at most 1
+     - 0.5361
+     - mV
+     - ss_hot_low
+     - met on the schematic (stretch)
+   * - largest droop of vpre while it precharges the transducer
+     - no limit
+     - 252.63
+     - mV
+     - ss_hot_low
+     - measured on the schematic (stretch)
+   * - charge into Cf when s2 closes
+     - no limit
+     - 1.2746
+     - pC
+     - ss_hot_low
+     - measured on the schematic (stretch)
 
 Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -738,19 +774,19 @@ Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
      - met on the schematic (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.95498
+     - 1.301
      - mV
      - ff_hot_high
      - met on the schematic
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.24359
+     - 0.23979
      - V
      - ff_hot_high
      - met on the schematic
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.75875
+     - 0.75756
      - V
      - ff_hot_high
      - met on the schematic
@@ -762,7 +798,7 @@ Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
      - met on the schematic
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
-     - 0.5865
+     - 0.5866
      - mV
      - ff_hot_high
      - met on the schematic
@@ -804,85 +840,103 @@ Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
      - met
    * - rx_gate rise to g_s1 at half of vdd5, hold low
      - at most 5
-     - 1.4654
+     - 1.4496
      - ns
      - ff_hot_high
      - met on the schematic
    * - rx_gate rise to g_s1 at half of vdd5, hold high
      - at most 5
-     - 2.2406
+     - 2.2177
      - ns
      - ff_hot_high
      - met on the schematic
    * - g_s1 rise to g_s2 rise, hold low
      - at least 8, at most 15
-     - 8.8198
+     - 12.935
      - ns
      - ff_hot_high
      - met on the schematic
    * - g_s1 fall to g_s2 fall, hold low
      - at least 8, at most 15
-     - 8.3637
+     - 14.14
      - ns
      - ff_hot_high
      - met on the schematic
    * - g_s1 rise to g_s2 rise, hold high
      - at least 8, at most 15
-     - 8.1539
+     - 11.282
      - ns
      - ff_hot_high
      - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold low, ff at -20 C
+     - at least 8, at most 15
+     - 10.99
+     - ns
+     - ff_hot_high temp=-20
+     - met on the schematic
+   * - g_s1 fall to g_s2 fall, hold low, ff at -20 C
+     - at least 8, at most 15
+     - 11.792
+     - ns
+     - ff_hot_high temp=-20
+     - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold high, ff at -20 C
+     - at least 8, at most 15
+     - 10.83
+     - ns
+     - ff_hot_high temp=-20
+     - met on the schematic
    * - sh open before s2 closes, hold low
      - at least 0.5
-     - 1.6925
+     - 1.5523
      - ns
      - ff_hot_high
      - met on the schematic
    * - s2 open before sh closes, hold low
      - at least 0.5
-     - 1.46
+     - 1.49
      - ns
      - ff_hot_high
      - met on the schematic
    * - sh open before s2 closes, hold high
      - at least 0.5
-     - 1.7274
+     - 1.1025
      - ns
      - ff_hot_high
      - met on the schematic
    * - vdd5 charge for one transition, the larger of rise and fall
      - at most 10
-     - 3.7843
+     - 3.2995
      - pC
      - ff_hot_high
      - met on the schematic
    * - settled vdd5 current with hold low, the larger of the two states
      - at most 0.1
-     - 0.0054048
+     - 0.0053443
      - uA
      - ff_hot_high
      - met on the schematic
    * - retention of the stored state with hold low, at least twice the 10 ms idle time of the logic
      - at least 20
-     - 907.96
+     - 2496.9
      - ms
      - ff_hot_high
      - met on the schematic
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 0.00015453
+     - 0.0015282
      - mV
      - ff_hot_high idle=1
      - met on the schematic
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.67067
+     - 0.68854
      - V
      - ff_hot_high idle=1
      - met on the schematic
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.62282
+     - 0.62519
      - V
      - ff_hot_high idle=1
      - met on the schematic
@@ -910,24 +964,6 @@ Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
      - us
      - ff_hot_high
      - met on the schematic
-   * - largest vcm shift at a comparator decision during the search
-     - at most 1
-     - 0.5639
-     - mV
-     - ff_hot_high
-     - met on the schematic (stretch)
-   * - largest droop of vpre while it precharges the transducer
-     - no limit
-     - 271.96
-     - mV
-     - ff_hot_high
-     - measured on the schematic (stretch)
-   * - charge into Cf when s2 closes
-     - no limit
-     - 0.51055
-     - pC
-     - ff_hot_high
-     - measured on the schematic (stretch)
    * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
      - at least 45
      - 82.975
@@ -940,6 +976,24 @@ Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
      - deg
      - ff_hot_high
      - met
+   * - largest vcm shift at a comparator decision during the search
+     - at most 1
+     - 0.5637
+     - mV
+     - ff_hot_high
+     - met on the schematic (stretch)
+   * - largest droop of vpre while it precharges the transducer
+     - no limit
+     - 271.48
+     - mV
+     - ff_hot_high
+     - measured on the schematic (stretch)
+   * - charge into Cf when s2 closes
+     - no limit
+     - 0.16305
+     - pC
+     - ff_hot_high
+     - measured on the schematic (stretch)
 
 Fast and hot at low supply, passives low (ff, 1.71 V, 4.5 V, 85 C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -999,19 +1053,19 @@ Fast and hot at low supply, passives low (ff, 1.71 V, 4.5 V, 85 C)
      - missed on the schematic (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.037642
+     - 0.054055
      - mV
      - ff_hot vdd=1.71 vdd5=4.5
      - met on the schematic
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.25556
+     - 0.25391
      - V
      - ff_hot vdd=1.71 vdd5=4.5
      - met on the schematic
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.69829
+     - 0.69858
      - V
      - ff_hot vdd=1.71 vdd5=4.5
      - met on the schematic
@@ -1053,106 +1107,106 @@ Fast and hot at low supply, passives low (ff, 1.71 V, 4.5 V, 85 C)
      - met on the schematic
    * - rx_gate rise to g_s1 at half of vdd5, hold low
      - at most 5
-     - 1.6324
+     - 1.6071
      - ns
      - ff_hot vdd=1.71 vdd5=4.5
      - met on the schematic
    * - rx_gate rise to g_s1 at half of vdd5, hold high
      - at most 5
-     - 2.5352
+     - 2.5169
      - ns
      - ff_hot vdd=1.71 vdd5=4.5
      - met on the schematic
    * - g_s1 rise to g_s2 rise, hold low
      - at least 8, at most 15
-     - 10.603
+     - 10.113
      - ns
      - ff_hot vdd=1.71 vdd5=4.5
      - met on the schematic
    * - g_s1 fall to g_s2 fall, hold low
      - at least 8, at most 15
-     - 10.711
+     - 9.7896
      - ns
      - ff_hot vdd=1.71 vdd5=4.5
      - met on the schematic
    * - g_s1 rise to g_s2 rise, hold high
      - at least 8, at most 15
-     - 9.7302
+     - 9.5229
      - ns
      - ff_hot vdd=1.71 vdd5=4.5
      - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold low, ff at -20 C
+     - at least 8, at most 15
+     - 9.1558
+     - ns
+     - ff_hot temp=-20 vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - g_s1 fall to g_s2 fall, hold low, ff at -20 C
+     - at least 8, at most 15
+     - 8.4726
+     - ns
+     - ff_hot temp=-20 vdd=1.71 vdd5=4.5
+     - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold high, ff at -20 C
+     - at least 8, at most 15
+     - 9.2412
+     - ns
+     - ff_hot temp=-20 vdd=1.71 vdd5=4.5
+     - met on the schematic
    * - sh open before s2 closes, hold low
      - at least 0.5
-     - 2.3863
+     - 2.0407
      - ns
      - ff_hot vdd=1.71 vdd5=4.5
      - met on the schematic
    * - s2 open before sh closes, hold low
      - at least 0.5
-     - 1.92
+     - 1.98
      - ns
      - ff_hot vdd=1.71 vdd5=4.5
      - met on the schematic
    * - sh open before s2 closes, hold high
      - at least 0.5
-     - 2.2706
+     - 2.0275
      - ns
      - ff_hot vdd=1.71 vdd5=4.5
      - met on the schematic
    * - vdd5 charge for one transition, the larger of rise and fall
      - at most 10
-     - 2.8603
+     - 2.6359
      - pC
      - ff_hot vdd=1.71 vdd5=4.5
      - met on the schematic
    * - settled vdd5 current with hold low, the larger of the two states
      - at most 0.1
-     - 0.0036651
+     - 0.0035418
      - uA
      - ff_hot vdd=1.71 vdd5=4.5
      - met on the schematic
    * - retention of the stored state with hold low, at least twice the 10 ms idle time of the logic
      - at least 20
-     - 9988
+     - 9988.1
      - ms
      - ff_hot vdd=1.71 vdd5=4.5
      - met on the schematic
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 0.0011584
+     - 0.00090034
      - mV
      - ff_hot idle=1 vdd=1.71 vdd5=4.5
      - met on the schematic
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.60432
+     - 0.6027
      - V
      - ff_hot idle=1 vdd=1.71 vdd5=4.5
      - met on the schematic
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.53848
+     - 0.53943
      - V
      - ff_hot idle=1 vdd=1.71 vdd5=4.5
      - met on the schematic
-   * - largest vcm shift at a comparator decision during the search
-     - at most 1
-     - 0.5808
-     - mV
-     - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic (stretch)
-   * - largest droop of vpre while it precharges the transducer
-     - no limit
-     - 241.29
-     - mV
-     - ff_hot vdd=1.71 vdd5=4.5
-     - measured on the schematic (stretch)
-   * - charge into Cf when s2 closes
-     - no limit
-     - 0.9381
-     - pC
-     - ff_hot vdd=1.71 vdd5=4.5
-     - measured on the schematic (stretch)
    * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
      - at least 45
      - 80.982
@@ -1165,6 +1219,24 @@ Fast and hot at low supply, passives low (ff, 1.71 V, 4.5 V, 85 C)
      - deg
      - ff_hot vdd=1.71 vdd5=4.5
      - met
+   * - largest vcm shift at a comparator decision during the search
+     - at most 1
+     - 0.5813
+     - mV
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met on the schematic (stretch)
+   * - largest droop of vpre while it precharges the transducer
+     - no limit
+     - 239.93
+     - mV
+     - ff_hot vdd=1.71 vdd5=4.5
+     - measured on the schematic (stretch)
+   * - charge into Cf when s2 closes
+     - no limit
+     - 0.91301
+     - pC
+     - ff_hot vdd=1.71 vdd5=4.5
+     - measured on the schematic (stretch)
 
 The trim DAC alone, fast and hot at low supply (ff, 1.71 V, 85 C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1290,19 +1362,19 @@ Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
      - met on the schematic (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.05692
+     - 0.058206
      - mV
      - ff_hot temp=-20.0
      - met on the schematic
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.199
+     - 0.19895
      - V
      - ff_hot temp=-20.0
      - met on the schematic
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.8523
+     - 0.85022
      - V
      - ff_hot temp=-20.0
      - met on the schematic
@@ -1314,7 +1386,7 @@ Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
      - met on the schematic
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
-     - 0.14
+     - 0.1401
      - mV
      - ff_hot temp=-20.0
      - met on the schematic
@@ -1356,85 +1428,103 @@ Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
      - met
    * - rx_gate rise to g_s1 at half of vdd5, hold low
      - at most 5
-     - 1.2413
+     - 1.2397
      - ns
      - ff_hot temp=-20.0
      - met on the schematic
    * - rx_gate rise to g_s1 at half of vdd5, hold high
      - at most 5
-     - 1.8759
+     - 1.8556
      - ns
      - ff_hot temp=-20.0
      - met on the schematic
    * - g_s1 rise to g_s2 rise, hold low
      - at least 8, at most 15
-     - 7.4593
+     - 9.4396
      - ns
      - ff_hot temp=-20.0
-     - missed on the schematic
+     - met on the schematic
    * - g_s1 fall to g_s2 fall, hold low
      - at least 8, at most 15
-     - 7.072
+     - 9.3513
      - ns
      - ff_hot temp=-20.0
-     - missed on the schematic
+     - met on the schematic
    * - g_s1 rise to g_s2 rise, hold high
      - at least 8, at most 15
-     - 6.9853
+     - 8.9197
      - ns
      - ff_hot temp=-20.0
-     - missed on the schematic
+     - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold low, ff at -20 C
+     - at least 8, at most 15
+     - 9.4396
+     - ns
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - g_s1 fall to g_s2 fall, hold low, ff at -20 C
+     - at least 8, at most 15
+     - 9.3513
+     - ns
+     - ff_hot temp=-20.0
+     - met on the schematic
+   * - g_s1 rise to g_s2 rise, hold high, ff at -20 C
+     - at least 8, at most 15
+     - 8.9197
+     - ns
+     - ff_hot temp=-20.0
+     - met on the schematic
    * - sh open before s2 closes, hold low
      - at least 0.5
-     - 1.3631
+     - 1.3627
      - ns
      - ff_hot temp=-20.0
      - met on the schematic
    * - s2 open before sh closes, hold low
      - at least 0.5
-     - 1.13
+     - 1.17
      - ns
      - ff_hot temp=-20.0
      - met on the schematic
    * - sh open before s2 closes, hold high
      - at least 0.5
-     - 1.3186
+     - 1.3197
      - ns
      - ff_hot temp=-20.0
      - met on the schematic
    * - vdd5 charge for one transition, the larger of rise and fall
      - at most 10
-     - 3.4286
+     - 3.3736
      - pC
      - ff_hot temp=-20.0
      - met on the schematic
    * - settled vdd5 current with hold low, the larger of the two states
      - at most 0.1
-     - 0.00033385
+     - 0.00032038
      - uA
      - ff_hot temp=-20.0
      - met on the schematic
    * - retention of the stored state with hold low, at least twice the 10 ms idle time of the logic
      - at least 20
-     - 9990
+     - 1427.1
      - ms
      - ff_hot temp=-20.0
      - met on the schematic
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 0.00022787
+     - 6.7294e-05
      - mV
      - ff_hot idle=1 temp=-20.0
      - met on the schematic
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.65479
+     - 0.66336
      - V
      - ff_hot idle=1 temp=-20.0
      - met on the schematic
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.6106
+     - 0.62169
      - V
      - ff_hot idle=1 temp=-20.0
      - met on the schematic
@@ -1462,24 +1552,6 @@ Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
      - us
      - ff_hot temp=-20.0
      - met on the schematic
-   * - largest vcm shift at a comparator decision during the search
-     - at most 1
-     - 0.5151
-     - mV
-     - ff_hot temp=-20.0
-     - met on the schematic (stretch)
-   * - largest droop of vpre while it precharges the transducer
-     - no limit
-     - 256.14
-     - mV
-     - ff_hot temp=-20.0
-     - measured on the schematic (stretch)
-   * - charge into Cf when s2 closes
-     - no limit
-     - 0.7588
-     - pC
-     - ff_hot temp=-20.0
-     - measured on the schematic (stretch)
    * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
      - at least 45
      - 78.55
@@ -1492,8 +1564,35 @@ Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
      - deg
      - ff_hot temp=-20.0
      - met
+   * - largest vcm shift at a comparator decision during the search
+     - at most 1
+     - 0.5172
+     - mV
+     - ff_hot temp=-20.0
+     - met on the schematic (stretch)
+   * - largest droop of vpre while it precharges the transducer
+     - no limit
+     - 241.89
+     - mV
+     - ff_hot temp=-20.0
+     - measured on the schematic (stretch)
+   * - charge into Cf when s2 closes
+     - no limit
+     - 0.61116
+     - pC
+     - ff_hot temp=-20.0
+     - measured on the schematic (stretch)
 
 .. end crossings
+
+Every binding row of the specification and every row of the project holds at
+each crossing in the tables above. The two stretch rows are missed at one
+crossing each, 13.4 MHz of bandwidth with the passives high at ff and 85 C,
+and 8.05 pA/rtHz of noise at ff with the low supply. Stretch rows gate
+nothing. An earlier run of the same targets found the shifter's td at 7.0 to
+7.5 ns at ff, -20 C, under its 8 ns. The delay chain was redesigned (design
+notes, td under 8 ns at ff, -20 C), and the case is kept as the rows
+shifter_td_cold, shifter_td_off_cold and shifter_td_hold_cold.
 
 Mismatch at the slow and fast corners
 -------------------------------------
