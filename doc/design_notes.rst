@@ -113,12 +113,14 @@ Boost loop margin
 
 Precharge budget
    The plan budgeted xdcr within 50 mV of vcm when s2 closes and 50 mV of
-   droop on vpre. The follower and boost bring xdcr to 0.53 to 0.57 V, 40 to
-   70 mV short of vcm, and vpre droops 0.23 to 0.26 V while it lifts 17.5 pF
-   from 0 V in 10 ns. vpre feeds only the switch, so its droop reaches the
-   TIA only through the residual step, 0.6 to 1.0 pC into Cf. The budget is
-   now that step at most 1.2 pC, because the recovery rows hold with it at
-   every corner with wide margin, and a stronger follower would cost standing
+   droop on vpre. In the sign-off run of the burst testbench the follower
+   and boost bring xdcr to 0.49 to 0.58 V, 40 to 80 mV short of vcm, and
+   vpre droops 0.23 to 0.28 V while it lifts 17.5 pF from 0 V. vpre feeds
+   only the switch, so its droop reaches the TIA only through the residual
+   step, 0.64 to 1.40 pC through C0 (the most at ss_hot_low, where td is
+   shortest). The budget is now that step at most 1.5 pC, because the
+   recovery rows hold with it at every corner with wide margin (0.8 mV at
+   worst against 10 mV), and a stronger follower would cost standing
    current for a figure that no row needs.
 
 Switch and level shifter

@@ -183,8 +183,8 @@ README's results table records, with tia and trsw extracted.
        kept as kick_cf_pc.
      - row precharge_step (reported)
    * - B6
-     - The precharge leaves xdcr 40 to 70 mV short of vcm when s2 closes and
-       vpre droops about 0.25 V, against the 50 mV of the plan's budget.
+     - The precharge leaves xdcr 40 to 80 mV short of vcm when s2 closes and
+       vpre droops 0.23 to 0.28 V, against the 50 mV of the plan's budget.
      - low
      - The budget is brought to the measured figure. vpre feeds only the
        switch, so its droop reaches the TIA only as the residual step, and

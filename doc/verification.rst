@@ -1625,19 +1625,19 @@ Calibration (20 samples) and comparator (30 samples) at ss_cold and ff_hot
      - met on the schematic
    * - \|vout - vcm\| after calibration, comparator offset included, over 20 fixed-seed mismatch samples
      - at most 10
-     - 3.3516
+     - 4.5975
      - mV
-     - ff_hot sample 10
+     - ff_hot sample 5
      - met on the schematic
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
-     - 0.229
+     - 0.2291
      - mV
      - ff_hot
      - met on the schematic
    * - sigma of the output offset before trim, reported
      - no limit
-     - 1.981
+     - 1.5754
      - mV
      - ss_cold, sigma of 20 samples
      - measured on the schematic (stretch)
@@ -1649,7 +1649,7 @@ Calibration (20 samples) and comparator (30 samples) at ss_cold and ff_hot
      - met on the schematic
    * - largest vcm shift at a comparator decision during the search
      - at most 1
-     - 0.7569
+     - 0.7557
      - mV
      - ff_hot
      - met on the schematic (stretch)

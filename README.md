@@ -67,16 +67,16 @@ not met or not built yet are listed with their reasons in signoff/pending, which
 | phase_margin | >= 55 | deg | 69.53 | 77.02 | 74.28 | 62.31 | 62.8 | extracted tia and trsw, other blocks schematic |
 | noise | <= 12 | pA/rtHz | 6.617 | 5.694 | 7.469 | 7.846 | 7.611 | extracted tia and trsw, other blocks schematic |
 | noise_stretch | <= 8 (stretch) | pA/rtHz | 6.617 | 5.694 | 7.469 | 7.846 | 7.611 | extracted tia and trsw, other blocks schematic |
-| recovery | <= 10 | mV | 0.1856 | 0.6608 | 0.9516 | 0.03042 | 0.05779 | extracted tia and trsw, other blocks schematic |
-| input_low | >= -0.3 | V | 0.2487 | 0.2876 | 0.2967 | 0.2216 | 0.2777 | extracted tia and trsw, other blocks schematic |
-| input_high | <= 1.98 | V | 0.7854 | 0.7472 | 0.7 | 0.8056 | 0.7494 | extracted tia and trsw, other blocks schematic |
+| recovery | <= 10 | mV | 0.2008 | 0.5701 | 0.8158 | 0.03438 | 0.04119 | extracted tia and trsw, other blocks schematic |
+| input_low | >= -0.3 | V | 0.2507 | 0.295 | 0.2949 | 0.2175 | 0.2691 | extracted tia and trsw, other blocks schematic |
+| input_high | <= 1.98 | V | 0.7855 | 0.7461 | 0.7005 | 0.8042 | 0.7549 | extracted tia and trsw, other blocks schematic |
 | cal_cycles | <= 80 | cycles | 43 | 43 | 43 | 43 | 43 | extracted tia and trsw, other blocks schematic |
-| cal_residual | <= 10 | mV | 3.28 (worst of 20 samples) |  |  |  |  | extracted tia and trsw, other blocks schematic |
-| cal_residual_corners | <= 10 | mV | 0.4302 | 0.1629 | 0.1504 | 0.229 | 0.4289 | extracted tia and trsw, other blocks schematic |
-| offset_before_trim | reported | mV | 1.943 (sigma of 20 samples) |  |  |  |  | extracted tia and trsw, other blocks schematic |
+| cal_residual | <= 10 | mV | 3.892 (worst of 20 samples) |  |  |  |  | extracted tia and trsw, other blocks schematic |
+| cal_residual_corners | <= 10 | mV | 0.4302 | 0.1629 | 0.1504 | 0.2291 | 0.4289 | extracted tia and trsw, other blocks schematic |
+| offset_before_trim | reported | mV | 1.565 (sigma of 20 samples) |  |  |  |  | extracted tia and trsw, other blocks schematic |
 | comparator_offset | <= 3 | mV | 1.793 (sigma of 30 samples) |  |  |  |  | schematic |
 | power | <= 6 | mW | 1.2 |  |  |  |  | extracted tia and trsw, other blocks schematic |
-| startup | <= 20 | us | 4.852 (supply_order=0), 0.0002479 (supply_order=1) | 4.852 (supply_order=0), 0.0002519 (supply_order=1) | 4.852 (supply_order=0), 0.0002076 (supply_order=1) | 4.854 (supply_order=0), 0.0002721 (supply_order=1) | 4.852 (supply_order=0), 0.0003271 (supply_order=1) | extracted tia and trsw, other blocks schematic |
+| startup | <= 20 | us | 4.852 (supply_order=0), 0.0002006 (supply_order=1) | 4.852 (supply_order=0), 0.0001759 (supply_order=1) | 4.852 (supply_order=0), 0.000355 (supply_order=1) | 4.855 (supply_order=0), 0.0002828 (supply_order=1) | 4.852 (supply_order=0), 0.0003684 (supply_order=1) | extracted tia and trsw, other blocks schematic |
 | function_typical | >= 71 and <= 77 | dBohm | 73.8 |  |  |  |  | extracted tia and trsw, other blocks schematic |
 | function | >= 69 and <= 78 | dBohm | 73.8 | 74.14 | 74.55 | 73.14 | 73 | extracted tia and trsw, other blocks schematic |
 | model_bandwidth | <= 10 | % | not measured |  |  |  |  |  |
@@ -92,33 +92,36 @@ not met or not built yet are listed with their reasons in signoff/pending, which
 | phase_margin_open_low_supply | >= 45 | deg |  |  |  | 73.8 (vdd=1.71 vdd5=4.5) |  | extracted tia and trsw, other blocks schematic |
 | switch_ron | <= 100 | ohm | 56.77 | 53.83 | 74.72 | 61.65 | 74.72 | extracted trsw, other blocks schematic |
 | switch_capacitance | <= 500 | fF | 332.4 | 335.1 | 337.2 | 329 | 337.2 | extracted trsw, other blocks schematic |
-| shifter_delay | <= 5 | ns | 1.501 | 1.659 | 1.942 | 1.465 | 1.942 | extracted trsw, other blocks schematic |
-| shifter_delay_hold | <= 5 | ns | 2.337 | 2.538 | 3.028 | 2.241 | 3.028 | extracted trsw, other blocks schematic |
-| shifter_td | >= 8 and <= 15 | ns | 10.2 | 12.01 | 14.12 | 8.819 | 14.12 | extracted trsw, other blocks schematic |
-| shifter_td_off | >= 8 and <= 15 | ns | 10.11 | 12.44 | 14.28 | 8.363 | 14.28 | extracted trsw, other blocks schematic |
-| shifter_td_hold | >= 8 and <= 15 | ns | 9.532 | 11.7 | 13.63 | 8.154 | 13.63 | extracted trsw, other blocks schematic |
-| shifter_break_before_make | >= 0.5 | ns | 1.802 | 1.836 | 2.854 | 1.691 | 2.853 | extracted trsw, other blocks schematic |
-| shifter_break_before_make_off | >= 0.5 | ns | 1.67 | 2.01 | 2.61 | 1.46 | 2.61 | extracted trsw, other blocks schematic |
-| shifter_break_before_make_hold | >= 0.5 | ns | 1.711 | 1.98 | 2.486 | 1.728 | 2.486 | extracted trsw, other blocks schematic |
-| shifter_charge | <= 10 | pC | 3.178 | 2.457 | 2.777 | 3.783 | 2.777 | extracted trsw, other blocks schematic |
-| shifter_static_current | <= 0.1 | uA | 0.0005809 | 0.0002054 | 0.0007194 | 0.005405 | 0.0007194 | extracted trsw, other blocks schematic |
-| shifter_retention | >= 20 | ms | 1665 | 525.8 | 1249 | 713.4 | 1249 | extracted trsw, other blocks schematic |
-| recovery_after_idle | <= 10 | mV | 3.799e-05 (idle=1) | 0.0001371 (idle=1) | 0.0002062 (idle=1) | 0.0008795 (idle=1) | 9.559e-05 (idle=1) | extracted tia and trsw, other blocks schematic |
-| input_high_after_idle | <= 1.98 | V | 0.6312 (idle=1) | 0.5964 (idle=1) | 0.6055 (idle=1) | 0.6619 (idle=1) | 0.6036 (idle=1) | extracted tia and trsw, other blocks schematic |
-| input_low_after_idle | >= -0.3 | V | 0.5847 (idle=1) | 0.5539 (idle=1) | 0.558 (idle=1) | 0.5984 (idle=1) | 0.5462 (idle=1) | extracted tia and trsw, other blocks schematic |
-| startup_gate_s1 | <= 0.4 | V | 0.04728 (supply_order=0), 0.06129 (supply_order=1) | 0.05362 (supply_order=0), 0.0672 (supply_order=1) | 0.04763 (supply_order=0), 0.05554 (supply_order=1) | 0.1031 (supply_order=0), 0.05118 (supply_order=1) | 0.05295 (supply_order=0), 0.05548 (supply_order=1) | extracted tia and trsw, other blocks schematic |
+| shifter_delay | <= 5 | ns | 1.524 | 1.661 | 1.948 | 1.45 | 1.945 | extracted trsw, other blocks schematic |
+| shifter_delay_hold | <= 5 | ns | 2.369 | 2.554 | 3.025 | 2.219 | 3.031 | extracted trsw, other blocks schematic |
+| shifter_td | >= 8 and <= 15 | ns | 10.26 | 13.31 | 12.34 | 9.851 | 10.38 | extracted trsw, other blocks schematic |
+| shifter_td_off | >= 8 and <= 15 | ns | 10.63 | 11.61 | 12.31 | 9.995 | 8.876 | extracted trsw, other blocks schematic |
+| shifter_td_hold | >= 8 and <= 15 | ns | 10.41 | 12.61 | 12.48 | 10.43 | 9.454 | extracted trsw, other blocks schematic |
+| shifter_td_cold | >= 8 and <= 15 | ns |  |  |  | 9.44 (temp=-20) |  | extracted trsw, other blocks schematic |
+| shifter_td_off_cold | >= 8 and <= 15 | ns |  |  |  | 9.351 (temp=-20) |  | extracted trsw, other blocks schematic |
+| shifter_td_hold_cold | >= 8 and <= 15 | ns |  |  |  | 8.92 (temp=-20) |  | extracted trsw, other blocks schematic |
+| shifter_break_before_make | >= 0.5 | ns | 1.855 | 1.994 | 2.758 | 1.381 | 2.482 | extracted trsw, other blocks schematic |
+| shifter_break_before_make_off | >= 0.5 | ns | 1.96 | 2.01 | 2.69 | 1.57 | 2.74 | extracted trsw, other blocks schematic |
+| shifter_break_before_make_hold | >= 0.5 | ns | 1.755 | 2.264 | 2.562 | 1.936 | 2.386 | extracted trsw, other blocks schematic |
+| shifter_charge | <= 10 | pC | 3.04 | 2.371 | 2.581 | 3.569 | 2.608 | extracted trsw, other blocks schematic |
+| shifter_static_current | <= 0.1 | uA | 0.0004829 | 0.0002072 | 0.0007486 | 0.005381 | 0.0006479 | extracted trsw, other blocks schematic |
+| shifter_retention | >= 20 | ms | 9990 | 999 | 1249 | 1248 | 713.5 | extracted trsw, other blocks schematic |
+| recovery_after_idle | <= 10 | mV | 8.635e-05 (idle=1) | 0.0001217 (idle=1) | 0.0001592 (idle=1) | 0.0004969 (idle=1) | 0.0002884 (idle=1) | extracted tia and trsw, other blocks schematic |
+| input_high_after_idle | <= 1.98 | V | 0.6429 (idle=1) | 0.5979 (idle=1) | 0.6027 (idle=1) | 0.6743 (idle=1) | 0.5908 (idle=1) | extracted tia and trsw, other blocks schematic |
+| input_low_after_idle | >= -0.3 | V | 0.5897 (idle=1) | 0.5554 (idle=1) | 0.5548 (idle=1) | 0.6113 (idle=1) | 0.5216 (idle=1) | extracted tia and trsw, other blocks schematic |
+| startup_gate_s1 | <= 0.4 | V | 0.04726 (supply_order=0), 0.0613 (supply_order=1) | 0.05362 (supply_order=0), 0.0672 (supply_order=1) | 0.04759 (supply_order=0), 0.05554 (supply_order=1) | 0.1024 (supply_order=0), 0.05118 (supply_order=1) | 0.05286 (supply_order=0), 0.05548 (supply_order=1) | extracted tia and trsw, other blocks schematic |
 | startup_gate_s2 | <= 0.4 | V | 0.05518 (supply_order=0), 0.1686 (supply_order=1) | 0.06427 (supply_order=0), 0.1689 (supply_order=1) | 0.0514 (supply_order=0), 0.154 (supply_order=1) | 0.0426 (supply_order=0), 0.1606 (supply_order=1) | 0.05155 (supply_order=0), 0.1539 (supply_order=1) | extracted tia and trsw, other blocks schematic |
-| startup_input_high | <= 1.98 | V | 0.7058 (supply_order=0), 0.7059 (supply_order=1) | 0.7168 (supply_order=0), 0.7163 (supply_order=1) | 0.5827 (supply_order=0), 0.5816 (supply_order=1) | 0.6728 (supply_order=0), 0.673 (supply_order=1) | 0.6465 (supply_order=0), 0.6458 (supply_order=1) | extracted tia and trsw, other blocks schematic |
+| startup_input_high | <= 1.98 | V | 0.7058 (supply_order=0), 0.7059 (supply_order=1) | 0.7168 (supply_order=0), 0.7163 (supply_order=1) | 0.5827 (supply_order=0), 0.5817 (supply_order=1) | 0.6728 (supply_order=0), 0.6729 (supply_order=1) | 0.6465 (supply_order=0), 0.6458 (supply_order=1) | extracted tia and trsw, other blocks schematic |
 | startup_input_low | >= -0.3 | V | -0.0004426 (supply_order=0), -9.739e-07 (supply_order=1) | -0.0005029 (supply_order=0), -6.119e-08 (supply_order=1) | -0.000381 (supply_order=0), -2.163e-07 (supply_order=1) | -0.000344 (supply_order=0), -1.794e-06 (supply_order=1) | -0.0003742 (supply_order=0), -2.44e-07 (supply_order=1) | extracted tia and trsw, other blocks schematic |
 | dac_monotonic | >= 1 | flag | 1 | 1 | 1 | 1 | 1 | schematic |
 | dac_output_capacitance | <= 300 | fF | 14.27 | 14.13 | 14.82 | 15.21 | 14.94 | schematic |
 | dac_vcm_load | <= 1 | nA | 0 | 0 | 0 | 0 | 0 | schematic |
 | dac_settling | <= 2 | us | 1.141 | 1.19 | 1.124 | 0.9558 | 1.073 | schematic |
-| cal_vcm_shift | <= 1 (stretch) | mV | 0.448 | 0.2253 | 0.3978 | 0.7569 | 0.5384 | extracted tia and trsw, other blocks schematic |
-| precharge_droop | reported | mV | 259.6 | 254.4 | 232.3 | 255.4 | 256.1 | extracted tia and trsw, other blocks schematic |
-| precharge_step | reported | pC | 0.7476 | 0.7775 | 0.6093 | 1.035 | 0.8667 | extracted tia and trsw, other blocks schematic |
 | bias_loop_phase_margin | >= 45 | deg | 80.77 | 82.13 | 83.06 | 80.63 | 80.38 | extracted trsw, other blocks schematic |
 | bias_boost_phase_margin | >= 45 | deg | 68.43 | 72.36 | 68.64 | 66.78 | 63.83 | extracted trsw, other blocks schematic |
+| cal_vcm_shift | <= 1 (stretch) | mV | 0.4477 | 0.2272 | 0.3961 | 0.7557 | 0.5361 | extracted tia and trsw, other blocks schematic |
+| precharge_droop | reported | mV | 259.9 | 260.6 | 232.2 | 275.9 | 252.6 | extracted tia and trsw, other blocks schematic |
+| precharge_step | reported | pC | 0.6714 | 0.6992 | 0.6387 | 0.7927 | 1.275 | extracted tia and trsw, other blocks schematic |
 <!-- /results -->
 
 In that run every binding row of the specification that has a testbench is met at every corner
