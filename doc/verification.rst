@@ -138,7 +138,10 @@ The extracted core costs about 27 % more than the schematic. The input pair,
 tail and stage-2 source are drawn as wide fingers (83 extracted devices in the
 core, 6 of them shorted dummies) rather than as dozens of unit devices.
 
-``.ci/run`` prints the wall time of each ``signoff run``.
+``.ci/run`` prints the wall time of each ``signoff run`` and of the whole run.
+On a clean clone of the sources that the README's results table comes from,
+with eight cores, it took 955 s, of which 899 s were ``signoff run
+signoff/cicrx.toml`` and 11 s each the two drawn cells' configurations.
 
 Crossings
 ---------
