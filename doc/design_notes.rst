@@ -33,8 +33,9 @@ Stage currents 10 % low in the channel
 
 Input pair out of saturation at ff, 1.71 V, 85 C
    A crossing run of the first landing gave 10.6 pA/rtHz of noise and 11 mV
-   of offset before trim there. An operating point of the channel on the
-   schematic (ff_hot with vdd at 1.71 V and vdd5 at 4.5 V) showed the mirror
+   of offset before trim there. An operating-point deck of the channel on the
+   schematic, run once outside the project's testbenches (ff_hot with vdd at
+   1.71 V and vdd5 at 4.5 V), showed the mirror
    load's gate at 0.82 V and the tail at 0.94 V, so the input pair had 0.12 V
    of drain-source voltage. The load was widened from 20 to 40 um at
    l = 2 um, which puts its gate at 0.69 V and leaves the pair 0.23 V in the
@@ -58,8 +59,9 @@ Parts the generators could not draw
 Capacitance across every drawn MIM unit
    Magic extracts about 45 fF between the plates of each 22.36 um MIM unit
    besides the device itself, so the drawn Cf is about 4 % larger than the
-   schematic's. The extracted bandwidth at ss_hot is 13.7 MHz rather than
-   14.1, under the 14 MHz stretch. The phase margin at ff_hot was kept at
+   schematic's. The ac testbench at ss_hot gives 13.7 MHz with the core
+   extracted and 14.1 MHz with the same core as a schematic (switch
+   schematic in both runs), so the stretch row is missed once extracted. The phase margin at ff_hot was kept at
    62 degrees rather than shrinking the units.
 
 Guard rings from the kit refused the box
@@ -180,7 +182,8 @@ td under 8 ns at ff, -20 C
    operating point at four of the six conditions.
 
 Unequal td on the two edges
-   The delay chain of long devices gave rise and fall delays 2 ns apart.
+   The first delay chain of long devices, since replaced by the resistor
+   chain described above, gave rise and fall delays 2 ns apart.
    The receive and transmit edges are now set separately by the PMOS
    lengths of stages 1 and 3 and the NMOS lengths of stages 2 and 4.
 
