@@ -61,8 +61,9 @@ Capacitance across every drawn MIM unit
    besides the device itself, so the drawn Cf is about 4 % larger than the
    schematic's. The ac testbench at ss_hot gives 13.7 MHz with the core
    extracted and 14.1 MHz with the same core as a schematic (switch
-   schematic in both runs), so the stretch row is missed once extracted. The phase margin at ff_hot was kept at
-   62 degrees rather than shrinking the units.
+   extracted in both runs), so the stretch row is missed once extracted.
+   The phase margin at ff_hot was kept at 62 degrees rather than shrinking
+   the units.
 
 Guard rings from the kit refused the box
    The kit's well and substrate ring procedures reported a width under
