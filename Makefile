@@ -21,7 +21,7 @@ CELLS_DRAWN := tia trsw
 layout: $(CELLS_DRAWN:%=$(BUILD)/layout/%.gds)
 
 # magic exits 0 after a script error, so the gds itself is the check
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
@@ -54,8 +54,11 @@ echo: $(VENV)/ready rtl layout
 	signoff sim signoff/cicrx.toml echo --corner tt --out $(BUILD)/echo
 	$(PYTHON) scripts/plot_echo.py $(BUILD)/echo/spec/echo/tt $(BUILD)/echo_tt.png
 
+# every configuration, as ci runs them
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: $(VENV)/ready rtl layout
-	signoff run signoff/cicrx.toml
+	status=0; $(foreach config,$(CONFIGS),signoff run $(config) || status=1;) exit $$status
 
 # typical curves in doc/ from the last sign-off and mismatch runs, which are not rerun here
 datasheet-plots: $(VENV)/ready

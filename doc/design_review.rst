@@ -3,8 +3,8 @@ Design review
 
 The channel plan was reviewed twice before the circuits were drawn up, and
 once more after the first landing, before the core was drawn. The first two
-reviews worked concrete cases by hand through the plan, with nothing
-simulated. Each finding below either changed the design or is carried as an
+reviews worked concrete cases through the plan by hand calculation, with
+nothing simulated. Each finding below either changed the design or is carried as an
 open item in ``signoff/pending``.
 
 First review

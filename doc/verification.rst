@@ -124,7 +124,7 @@ CPU budget
 The budget is kept in simulated microseconds of the whole channel. One ngspice
 run uses one thread. The rate below was measured on one startup run at tt in
 supply order 0 (9.5 us simulated), the deck that ``signoff sim`` wrote, run
-again by hand under ``/usr/bin/time`` with OMP_NUM_THREADS=1 while other
+again outside signoff under ``/usr/bin/time`` with OMP_NUM_THREADS=1 while other
 simulations shared the machine. User time is about twice the wall time
 because Icarus runs beside ngspice through d_cosim.
 

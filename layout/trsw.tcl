@@ -5,16 +5,7 @@ drc off
 # source and drain pitch of the generator's fingers at l = 0.5
 set pitch 0.79
 
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # one switch in its guard ring, centred on y = 0 with its left edge at x
 # returns the centre, fingers, finger width, right edge and guard ring half height
@@ -38,6 +29,7 @@ proc strip_x {device i} {
 }
 
 # via1 on every other source/drain strip, starting at parity
+# this replaces the shared strip_vias, which takes a list of strips
 proc strip_vias {device parity y1 y2} {
     set nf [lindex $device 1]
     for {set i $parity} {$i <= $nf} {incr i 2} {

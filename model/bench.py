@@ -1,5 +1,5 @@
-"""The model at one corner: block simulations, the model's bandwidth against the transistors',
-and the boundary found in rendered echo records."""
+"""The model at one corner: block simulations, the model's bandwidth and noise against the
+transistors', and the boundary found in rendered echo records."""
 
 import sys
 from dataclasses import asdict
@@ -9,7 +9,13 @@ import numpy as np
 from model import blocks, boundary, calibration, echo, spice
 from model.channel import Channel, ParameterError
 
+# the noise testbench's own reader, which replaces the switch's share by 4kT Ron
+sys.path.insert(0, str(spice.ROOT / "benches"))
+import noise_switch  # noqa: E402
+from records import MeasureError, read_parameters  # noqa: E402
+
 CHANNEL_DECK = "benches/ac.sp"
+NOISE_DECK = "benches/noise.sp"
 RECORD_SEED = 1
 RECORD_FATS_MM = (2, 10, 20)
 
@@ -22,6 +28,20 @@ def calibrated(parameters):
     code = int(calibration.search(offset_mid_v, lsb_v, parameters.comparator_offset_v))
     residual_v = float(calibration.vout(code, offset_mid_v, lsb_v))
     return Channel(parameters, offset_v=residual_v), offset_mid_v, code
+
+
+def error_pct(model, transistors):
+    """|model - transistors| over the transistors' figure, in percent."""
+    if not transistors > 0 or not np.isfinite(model):
+        raise ValueError(f"cannot compare the model's {model!r} with the transistors' {transistors!r}")
+    return abs(model - transistors) / transistors * 100
+
+
+def transistor_noise_pa(folder):
+    """Input-referred noise at 8 MHz of the channel's .noise run written in folder, in pA/rtHz."""
+    values = read_parameters(folder / "noise_params.txt", noise_switch.PARAMETERS)
+    vectors = noise_switch.read_raw(folder / "noise_wave.txt")
+    return noise_switch.figures(vectors, values["freq_hz"], values["switch_in_a"])["in_8mhz_pa"]
 
 
 def write_curves(folder, channel, transistor_f, transistor_tz):
@@ -50,6 +70,8 @@ def main():
     if "bw_mhz" not in transistors:
         raise spice.SimulationError("the channel's ac run printed no bw_mhz")
     transistor_f, transistor = spice.read_spectrum(corner.folder / "ac_tz.txt", ["tz_ohm"])
+    spice.simulate(NOISE_DECK, corner)
+    transistor_pa = transistor_noise_pa(corner.folder)
 
     channel, offset_mid_v, code = calibrated(parameters)
     model_mhz = channel.bandwidth_hz() / 1e6
@@ -63,12 +85,14 @@ def main():
     write_curves(corner.folder, channel, transistor_f, np.abs(transistor["tz_ohm"]))
     write_records(corner.folder, channel, lag_s)
 
-    noise_8mhz = np.sqrt(channel.noise_a2hz(np.array([8e6]))[0])
+    noise_pa = np.sqrt(channel.noise_a2hz(np.array([8e6]))[0]) * 1e12
     figures = {
-        "bw_error_pct": abs(model_mhz - transistor_mhz) / transistor_mhz * 100,
+        "bw_error_pct": error_pct(model_mhz, transistor_mhz),
+        "noise_error_pct": error_pct(noise_pa, transistor_pa),
         "boundary_error_mm": float(np.max(errors_mm)),
         "model_bw_mhz": model_mhz,
         "transistor_bw_mhz": transistor_mhz,
+        "transistor_noise_pa": transistor_pa,
         "gbw_mhz": parameters.gain_bandwidth_hz / 1e6,
         "second_pole_mhz": parameters.second_pole_hz / 1e6,
         "zero_mhz": parameters.zero_hz / 1e6,
@@ -79,7 +103,7 @@ def main():
         "ron_ohm": parameters.ron_ohm,
         "en_white_nv": np.sqrt(parameters.en_white_v2hz) * 1e9,
         "en_corner_khz": parameters.en_corner_hz / 1e3,
-        "in_8mhz_pa": noise_8mhz * 1e12,
+        "in_8mhz_pa": noise_pa,
         "offset_before_mv": offset_mid_v * 1e3,
         "trim_code": code,
         "residual_mv": channel.offset_v * 1e3,
@@ -94,6 +118,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ParameterError, boundary.EchoNotFound, ValueError) as error:
+    except (spice.SimulationError, MeasureError, ParameterError, boundary.EchoNotFound, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,18 +6,19 @@
 * perimeters below are those of the drawn strips, 0.29 um wide
 
 * pbias filter, 800 kHz
-* the current sources are 74 pbias units, so without it the noise of the bias diodes
+* the current sources are 84 pbias units, so without it the noise of the bias diodes
 * reaches the output with that gain
 xrpb pbias pbf vss sky130_fd_pr__res_high_po_0p35 l=106
 xcpb1 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xcpb2 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
-* stage 1 tail, 40 pbias units, 360 uA with the 9 uA that pbias carries in the channel
-* eight fingers of 20 um, as many and as long as those of xsrc, so the two currents keep the
-* ratio of their widths
-xtail tail pbf vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+* stage 1 tail, 50 pbias units, 450 uA with the 9 uA that pbias carries in the channel
+* 50 rather than 40 units lift the loop's crossing enough for a smaller cf, which buys the
+* bandwidth at ss_hot, and bring the noise at ff with 1.71 V under 8 pA/rtHz
+* ten fingers of 20 um at the length of xsrc's, so the two currents keep the ratio of their widths
+xtail tail pbf vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
 
-* input pair, weak inversion for 2.3 mS at 180 uA; lvt keeps the tail in saturation at ss_cold
+* input pair, weak inversion at 225 uA a side; lvt keeps the tail in saturation at ss_cold
 * each side is two halves of ten fingers in a row a b b a, so its centroid is the other's
 xinn1 d1 in tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xinp1 d2 vcm tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
@@ -44,11 +45,11 @@ xrz d2 cz vss sky130_fd_pr__res_high_po_1p41 l=3.97
 xcc cz out sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 * feedback, rf 5.0 kohm in four segments of 1.25 kohm
-* cf 2.0 pF in two units, 62 degrees at ff_hot and 13.7 MHz at ss_hot once extracted
+* cf in two units of 21.5 um, 63 degrees at ff_hot and 14.6 MHz at ss_hot once extracted
 xrf1 in f1 vss sky130_fd_pr__res_high_po_1p41 l=4.22
 xrf2 f1 f2 vss sky130_fd_pr__res_high_po_1p41 l=4.22
 xrf3 f2 f3 vss sky130_fd_pr__res_high_po_1p41 l=4.22
 xrf4 f3 fb vss sky130_fd_pr__res_high_po_1p41 l=4.22
-xcf1 in fb sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-xcf2 in fb sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xcf1 in fb sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xcf2 in fb sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 .ends tia
