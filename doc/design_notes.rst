@@ -81,6 +81,21 @@ Floating Cf top plate
    riser from in, and LVS found one top plate off port in. The bridge was
    moved down to meet the riser.
 
+Stretch rows missed at ss_hot and at low supply
+   With the core extracted the bandwidth was 13.7 MHz at ss_hot and 13.0 MHz
+   at ff with the passives high, against the 14 MHz stretch, and the noise
+   was 8.05 pA/rtHz at ff with 1.71 V and 4.5 V, against 8. A smaller Cf
+   alone raised the bandwidth but took the phase margin at ff_hot under 60
+   degrees and the peaking over 0.5 dB. The tail was widened from 40 to 50
+   pbias units (ten fingers), which lifts the loop's crossing and lowers
+   the input pair's noise, and each Cf unit was brought from 22.36 to
+   21.5 um. ``signoff sim`` runs with the core extracted and the other
+   leaves schematic then gave 14.6 MHz at ss_hot (ac), 14.3 MHz at ff with
+   the passives high (ac), 62.9 degrees and 0.44 dB at ff_hot (loop, ac),
+   63.8 degrees at ss_hot_low (loop) and 7.7 pA/rtHz at ff with 1.71 V
+   (noise). The systematic offset at ff_hot moved from -0.9 to -5.7 mV,
+   well inside the trim range.
+
 Bias and vcm
 ------------
 

@@ -1772,6 +1772,13 @@ Planted faults
 Each planted fault is a patch in ``tests/faults/`` that signoff applies to a
 copy of the project. The run must turn a passing item into a failing one.
 
+tia_cc_without_rz was first aimed at phase_margin_open of the channel, which
+caught it while the TIA was a schematic. Once the channel simulated the
+extracted core, the patched schematic no longer reached any simulation and
+the fault was kept as a listed miss. The schematic is still what LVS compares
+the drawn core with, so the same patch is now aimed at the lvs check of
+``signoff/tia.toml``, where it is caught.
+
 .. list-table::
    :header-rows: 1
 
@@ -1797,7 +1804,5 @@ copy of the project. The run must turn a passing item into a failing one.
    * - tia_cc_without_rz (schematic)
      - Miller capacitor returned straight to the first-stage output in
        ``spice/tia.spice``
-     - none since the core is simulated extracted, because the patch no
-       longer reaches the simulated netlist. It stays as a listed miss in
-       ``signoff/pending``
+     - lvs of tia (``signoff/tia.toml``)
 

@@ -134,3 +134,73 @@ proc cap {name x y w flip {ny 1}} {
     }
     centre $name $x $y
 }
+
+# one-finger device with its gate contact on side n or s only, strip 0 at x, centred on y
+proc finger {device name x y w l side} {
+    # the generator puts the lower left of the cell at the box; the diffusion starts this
+    # far in, and the p devices carry their own n-well
+    if {[string match p* $device]} {
+        set x0 0.325
+        set y0 [expr {$side eq "n" ? 0.31 : 0.5}]
+    } else {
+        set x0 0.145
+        set y0 [expr {$side eq "n" ? 0.13 : 0.44}]
+    }
+    set contacts [expr {$side eq "n" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    set x1 [expr {$x - $x0}]
+    set y1 [expr {$y - $w / 2.0 - $y0}]
+    box values $x1 $y1 $x1 $y1
+    magic::gencell sky130::sky130_fd_pr__$device $name w $w l $l nf 1 guard 0 {*}$contacts
+    set ::finger($name) [list $x $y $w $l $side]
+}
+
+# metal1 from strip i out to a via1 0.7 um beyond it, west of strip 0 and east of strip 1
+# returns the via's x
+proc lead {name i {via 1}} {
+    lassign $::finger($name) x y w l
+    set xs [expr {$x + $i * ($l + 0.29)}]
+    if {$i == 0} {
+        set xv [expr {$xs - 0.7}]
+        rect metal1 [expr {$xv - 0.19}] [expr {$y - 0.2}] [expr {$xs + 0.115}] [expr {$y + 0.2}]
+    } else {
+        set xv [expr {$xs + 0.7}]
+        rect metal1 [expr {$xs - 0.115}] [expr {$y - 0.2}] [expr {$xv + 0.19}] [expr {$y + 0.2}]
+    }
+    if {$via} {
+        via via1 [expr {$xv - 0.13}] [expr {$y - 0.13}] [expr {$xv + 0.13}] [expr {$y + 0.13}]
+    }
+    return $xv
+}
+
+# via1 on the gate contact, clear of the strips; returns its x and y
+proc gate_via {name} {
+    lassign $::finger($name) x y w l side
+    set xg [expr {$x + ($l + 0.29) / 2.0}]
+    set yg [expr {$side eq "n" ? $y + $w / 2.0 + 0.33 : $y - $w / 2.0 - 0.33}]
+    via via1 [expr {$xg - 0.13}] [expr {$yg - 0.13}] [expr {$xg + 0.13}] [expr {$yg + 0.13}]
+    return [list $xg $yg]
+}
+
+# metal1 joining strip 1 of one finger to strip 0 of the next on their common level
+proc bridge {left right y} {
+    lassign $::finger($left) x1 y1 w1 l1
+    lassign $::finger($right) x2
+    rect metal1 [expr {$x1 + $l1 + 0.29 - 0.115}] [expr {$y - 0.2}] [expr {$x2 + 0.115}] [expr {$y + 0.2}]
+}
+
+# vertical metal2 at x from y1 to y2, with a via2 onto the metal3 track at y2 if asked
+proc riser {x y1 y2 {track 1}} {
+    rect metal2 [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}]
+    if {$track} {
+        stack 2 3 $x $y2
+    }
+}
+
+# vertical metal1 from a lead at x, y down or up to a ring strap at ystrap
+proc strap {x y ystrap} {
+    rect metal1 [expr {$x - 0.15}] [expr {min($y, $ystrap)}] [expr {$x + 0.15}] [expr {max($y, $ystrap)}]
+}
+
+proc track {y x1 x2} {
+    rect metal3 [expr {$x1 - 0.3}] [expr {$y - 0.2}] [expr {$x2 + 0.3}] [expr {$y + 0.2}]
+}

@@ -58,9 +58,12 @@ def cells(row, values):
 
 def drawn(cells_spice):
     """Source text from the header lines that signoff writes over each cell of a run."""
-    found = sorted(set(re.findall(r"^\* (\w+), extracted by Magic$", Path(cells_spice).read_text(), re.M)))
+    headers = re.findall(r"^\* (\w+)(, extracted by Magic)?$", Path(cells_spice).read_text(), re.M)
+    found = sorted({cell for cell, extracted in headers if extracted})
     if not found:
         return "schematic"
+    if len(found) == len({cell for cell, _ in headers}):
+        return "extracted"
     return "extracted " + " and ".join(found) + ", other blocks schematic"
 
 

@@ -16,7 +16,7 @@ xtia tia_in vout fb vcm nbias pbias vdd vss tia
 xdac tia_in trim5 trim4 trim3 trim2 trim1 trim0 vcm nbias pbias vdd vss idac
 xcmp vout vcm strobe cmp vdd vss comp
 
-xbias iref vcm vpre nbias pbias vdd vss bias
+xbias iref vcm vpre nbias pbias vr vr dr dr dm dm vdd vss bias
 
 * wire loads
 cw_tia_in tia_in vss 50f

@@ -77,6 +77,14 @@ def test_drawn_cells_are_named(tmp_path):
     assert found == {"ac": "extracted tia and trsw, other blocks schematic", "shifter": "schematic"}
 
 
+def test_every_cell_extracted(tmp_path):
+    run = tmp_path / "spec" / "ac" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* The cells of bench ac\n* trsw, extracted by Magic\n.subckt trsw a b\n.ends\n"
+                                     "* bias, extracted by Magic\n.subckt bias a b\n.ends\n")
+    assert results_table.bench_sources(tmp_path / "spec") == {"ac": "extracted"}
+
+
 @pytest.mark.parametrize("figure, expected", [
     ("logic.failures", "RTL in Icarus"),
     ("flow.setup_slack_ns", "routed logic, slow and fast Liberty"),
