@@ -16,7 +16,7 @@ $(BUILD)/rtl/cal_sar.vvp: rtl/cal_sar.sv
 
 # drawn core, magic scripts placing the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS_DRAWN := tia trsw
+CELLS_DRAWN := tia trsw comp bias idac lsdyn
 
 layout: $(CELLS_DRAWN:%=$(BUILD)/layout/%.gds)
 

@@ -7,9 +7,12 @@ vdd5 vdd5 0 {vdd5}
 
 * logic drive, 50 ohm and 100 ps edges
 * hold high: a wrong state is forced at t = 0, then one receive pulse
-* hold low: receive then transmit, each left alone for 20 us to watch retention
+* hold low: receive at 300 ns, then transmit at ttx
+* the edges are timed in a short run with ttx at 600 ns, and retention in a long run that
+* leaves each state alone for 20 us
+.param ttx=600n
 vrx rx_src 0 pwl(0 0 50n 0 50.1n {vdd} 150n {vdd} 150.1n 0
-+ 300n 0 300.1n {vdd} 20.3u {vdd} 20.3001u 0)
++ 300n 0 300.1n {vdd} {ttx} {vdd} {ttx+0.1n} 0)
 rrx rx_src rx_gate 50
 vhold hold_src 0 pwl(0 {vdd} 250n {vdd} 250.1n 0)
 rhold hold_src hold 50
@@ -31,7 +34,9 @@ cw_g_sh g_sh 0 50f
 
 .control
 save vdd5 rx_gate g_s1 g_s2 g_sh xls.a_rx xls.a_tx vdd5#branch
-tran 100p 40.3u 0 2n
+
+* edges, with the step held at 50 ps because a 2 ns step moves td by up to 1 ns
+tran 20p 900n 0 50p
 let half = v(vdd5)[1] / 2
 let ivdd5 = -i(vdd5)
 let vswitch = 1.0
@@ -76,11 +81,17 @@ let td_off_ns = td_off * 1e9
 echo "bbm_off_ns = $&bbm_off_ns"
 echo "td_off_ns = $&td_off_ns"
 
-* vdd5 charge per transition and settled current
+* vdd5 charge per transition
 meas tran q_rise integ ivdd5 from=295n to=395n
-meas tran q_fall integ ivdd5 from=20.295u to=20.395u
+meas tran q_fall integ ivdd5 from=595n to=695n
 let q_vdd5_pc = max(q_rise, q_fall) * 1e12
 echo "q_vdd5_pc = $&q_vdd5_pc"
+
+* settled current and retention, each state left alone for 20 us
+alterparam ttx=20.3u
+reset
+tran 100p 40.3u 0 2n
+let ivdd5 = -i(vdd5)
 meas tran i_rx avg ivdd5 from=10.3u to=20.29u
 meas tran i_tx avg ivdd5 from=30.3u to=40.29u
 let istatic_ua = max(abs(i_rx), abs(i_tx)) * 1e6

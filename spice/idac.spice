@@ -1,6 +1,10 @@
 * 6-bit current-steering trim dac
 .subckt idac out trim5 trim4 trim3 trim2 trim1 trim0 vcm nbias pbias vdd vss
 
+* the layout adds shorted dummies that LVS drops: a ring of 40 units round the pmos unit
+* array and the six free row ends of the nmos sink array; junction areas and perimeters
+* below are those of the drawn strips, 0.29 um wide
+
 * input inverters, minimum size, with tb low steering a bit to out
 xib5_n tb5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xib5_p tb5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,8 +36,8 @@ xit0_p t0 tb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * twenty give the 125 nA unit. rref drops about 0.3 V below the cascode drain, which
 * leaves the unit sources about 0.35 V of drain headroom.
 xnr pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrref pg pcas vss sky130_fd_pr__res_high_po w=0.35 l=140
-xprc pg pcas pa vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xrref pg pcas vss sky130_fd_pr__res_high_po_0p35 l=140
+xprc pg pcas pa vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 xpr_0 pa pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpr_1 pa pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpr_2 pa pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,7 +110,7 @@ xu5_28 a5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=
 xu5_29 a5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu5_30 a5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu5_31 a5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc5 s5 pcas a5 vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xc5 s5 pcas a5 vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 xso5 out tb5 s5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsd5 vss t5 s5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bit 4
@@ -182,7 +186,9 @@ xm_5 mk ng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 p
 xm_6 mk ng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_7 mk ng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * gate filter, grown with the reference current to keep the noise at 8 MHz
-xcng ng vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* two units of 22.58 um hold the 2.07 pF of one 32 um plate
+xcng1 ng vss sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58
+xcng2 ng vss sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58
 
 * mid-code sink, 32 nmos units of 0.5 x 8 um
 xk_0 k ng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -217,7 +223,10 @@ xk_28 k ng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 p
 xk_29 k ng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xk_30 k ng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xk_31 k ng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xkc out ncas k vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two fingers with out on their shared middle strip, which halves its junction at tia_in
+* written as two devices, because w=4 with nf=2 fails the model's parameter check (dsub)
+xkc_a out ncas k vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.29 as=0.58 pd=2.29 ps=4.58
+xkc_b out ncas k vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.29 as=0.58 pd=2.29 ps=4.58
 * ng rising draws channel charge out of k while xkc is off, so xkk clamps k near vdd at power-up
 xkk k k ncas vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -241,18 +250,5 @@ xns ng_start ng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=4 ad=0.145 as=0.145 
 xna ng_push ng_start ng vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnl ng_push pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* vcm is not used inside and carries only its wire load
-
-* wire loads
-cw_pg pg vss 5f
-cw_pcas pcas vss 5f
-cw_ncas ncas vss 5f
-cw_ng ng vss 5f
-cw_mk mk vss 5f
-cw_k k vss 5f
-cw_pg_ready pg_ready vss 5f
-cw_pg_start pg_start vss 5f
-cw_ng_start ng_start vss 5f
-cw_out out vss 5f
-cw_vcm vcm vss 5f
+* vcm is not used inside
 .ends idac

@@ -1,6 +1,10 @@
 * dynamic 1.8 V to 5 V level shifter for the switch gates
 .subckt lsdyn rx_gate hold g_s1 g_s2 g_sh vdd vdd5 vss
 
+* the layout adds shorted copies of the two keepers in cell B, so that cells A and B are drawn
+* alike; LVS drops them. junction areas and perimeters below are those of the drawn strips,
+* 0.29 um wide
+
 * input inverters, sized for the HV pull-down gates and the delay chain
 xrx_inp rx_n rx_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrx_inn rx_n rx_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -17,14 +21,20 @@ xhold_n hold_t hold_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 * each stage is a poly resistor into a gate capacitor. R times C moves about 1.4 times over the
 * corners against about 2 for the MOS current, because ss raises R but thickens the oxide and
 * lifts the threshold, which lowers C, and ff does the reverse.
-* 76 um of res_high_po (77 k) into a 5 um by 2.5 um gate, about 5 ns a stage at tt
+* 65 k of res_high_po in two 31.5 um segments into a 5 um by 2.5 um gate, about 4.5 ns a
+* stage at tt
+* the drawn cell puts about 7 fF of wire on d1 and d3 and 10 to 30 fF on the 5 V nodes, which
+* lengthened td by 2 ns, so the segments were cut from 37.52 um (77 k) to bring td back to
+* 9.2 to 14.2 ns over the corners
 * xd2 trips high and xd4 low, which speeds the receive edge by about 1.6 ns against the transmit
 * edge to match the extra wait of g_s2 for g_sh
-xd1r rx_b d1 vss sky130_fd_pr__res_high_po w=0.35 l=76
+xd1ra rx_b d1m vss sky130_fd_pr__res_high_po_0p35 l=31.5
+xd1rb d1m d1 vss sky130_fd_pr__res_high_po_0p35 l=31.5
 xd1c vss d1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd3r d2 d3 vss sky130_fd_pr__res_high_po w=0.35 l=76
+xd3ra d2 d3m vss sky130_fd_pr__res_high_po_0p35 l=31.5
+xd3rb d3m d3 vss sky130_fd_pr__res_high_po_0p35 l=31.5
 xd3c vss d3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xd4p d4 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd4n d4 d3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,8 +46,8 @@ xd6n rxd_b rxd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * cell A
 * a_tx is pulled up only while cell B says transmit and a_rx only while cell B says receive, so
-* the pull-downs never fight a strong pull-up. 2 um devices swing the 20 fF nodes in about 1 ns,
-* and the 4 um hold cut-offs add little series resistance.
+* the pull-downs never fight a strong pull-up. 2 um devices swing the nodes, with their 20 to
+* 30 fF of drawn wire, in about 1 ns, and the 4 um hold cut-offs add little series resistance.
 xa_ntx a_tx rx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa_nrx a_rx rx_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa_ptx a_tx_p a_rx vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -50,8 +60,8 @@ xa_srx a_rx b_rx a_rx_e vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0
 * weak keepers
 * without them leakage pulls the floating high node of cell A down by 1 V in about 25 us at
 * ff_hot. each sources about 4 uA, a fiftieth of the pull-down, and fights it for about 1 ns.
-xa_ktx a_tx a_rx vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xa_krx a_rx a_tx vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa_ktx a_tx a_rx vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa_krx a_rx a_tx vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cell B
 xb_ntx b_tx rxd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -67,32 +77,38 @@ xb_srx b_rx a_tx b_rx_e vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0
 * with hold high the series switches are cut and a weak pull-up replaces them, so each cell
 * is a ratioed static shifter that any pull-down can write
 * a bypass carries about 0.6 of a pull-down at ss_cold, which keeps the static td near the dynamic one
-xa_btx a_tx hv_hold_n a_tx_p vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xa_brx a_rx hv_hold_n a_rx_p vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xb_btx b_tx hv_hold_n b_tx_p vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xb_brx b_rx hv_hold_n b_rx_p vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xa_btx a_tx hv_hold_n a_tx_p vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xa_brx a_rx hv_hold_n a_rx_p vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xb_btx b_tx hv_hold_n b_tx_p vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xb_brx b_rx hv_hold_n b_rx_p vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * static shifter for hold, weak pull-ups because it switches only at reset and idle
 xh_nh hv_hold_n hold_t vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xh_nl hv_hold hold_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xh_ph hv_hold_n hv_hold vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xh_pl hv_hold hv_hold_n vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh_ph hv_hold_n hv_hold vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh_pl hv_hold hv_hold_n vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vdd loss detector
-* the 50 fF capacitor couples about 0.8 of vdd5 onto vdd_lost against its gate loads
+* the 0.2 pF capacitor couples about 0.9 of vdd5 onto vdd_lost against its gate loads and
+* about 25 fF of drawn wire; with 50 fF the drawn cell reached only 0.78, and g_s1 followed
+* vdd5 to 1.4 V during a vdd5-first ramp
+* the drawn a_rx couples about 13 fF to vdd5, mostly through the keeper gate, so its pull-down
+* is as strong as the one on b_rx; a 0.42/2 device let a_rx follow vdd5 to 0.5 V at ff_hot
 * vdd_lost rides up with vdd5 and is held there while vdd is absent, so the pull-downs force
 * transmit and hold; it droops about 0.1 mV/us at ff_hot
-xl_n vdd_lost vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xl_n vdd_lost vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl_p vdd_lost vdd5 vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl_c vdd5 vdd_lost sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xl_arx a_rx vdd_lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xl_c vdd5 vdd_lost sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xl_arx a_rx vdd_lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl_brx b_rx vdd_lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl_hold hv_hold_n vdd_lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate buffers
 * the output stages drive about 0.2 pF each (switch gate and wire) in under 1 ns
+* s1 trips near 1.9 V rather than 2.2 V, which takes about 0.5 ns off the slow rise of a_rx
+* through the bypass with hold high
 xs1_p1 s1_n a_rx vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1_n1 s1_n a_rx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1_n1 s1_n a_rx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs1_p2 g_s1 s1_n vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs1_n2 g_s1 s1_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * g_s2 and g_sh each wait for the other to fall below about 1 V
@@ -111,22 +127,8 @@ xsh_n2 g_sh sh_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 
 
 * low-threshold sense of the switch gates, a weak pull-up against a strong pull-down so they
 * flip near 1 V
-xsl_p sh_low g_sh vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsl_p sh_low g_sh vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsl_n sh_low g_sh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-x2l_p s2_low g_s2 vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x2l_p s2_low g_s2 vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x2l_n s2_low g_s2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire loads
-cw_rx rx vss 5f
-cw_rx_b rx_b vss 5f
-cw_rxd rxd vss 5f
-cw_rxd_b rxd_b vss 5f
-cw_a_tx a_tx vss 5f
-cw_a_rx a_rx vss 5f
-cw_b_tx b_tx vss 5f
-cw_b_rx b_rx vss 5f
-cw_hv_hold_n hv_hold_n vss 5f
-cw_vdd_lost vdd_lost vss 5f
-cw_sh_low sh_low vss 5f
-cw_s2_low s2_low vss 5f
 .ends lsdyn
