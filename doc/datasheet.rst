@@ -429,16 +429,48 @@ comes from ``make model-records``.
 Layout
 ------
 
-The amplifier core (tia, with Rf, Cf and Cc) measures 113 x 57 um and the
-switch (trsw) 20 x 19 um. Both are drawn in Magic from the kit's device
-generators (``layout/tia.tcl``, ``layout/trsw.tcl``). The input pair is
-common-centroid with dummies, the mirror load interdigitated, and Rf split
-into equal segments with dummy ends. The level shifter, DAC, comparator and
-bias block are not drawn yet.
+Every leaf is drawn in Magic from the kit's device generators, one Tcl
+script a cell in ``layout/``, and simulated as Magic extracts it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Matching
+   * - tia
+     - 113 x 57
+     - input pair common-centroid with dummies, mirror load interdigitated,
+       Rf in equal segments with dummy ends
+   * - trsw
+     - 20 x 19
+     - 5 V fingers in guard rings
+   * - comp
+     - 62 x 55
+     - input pair common-centroid with dummies, latch mirrored about the
+       pair's axis
+   * - idac
+     - 132 x 156
+     - unit sources in a common-centroid array with a ring of dummies
+   * - bias
+     - 168 x 160
+     - vcm divider in equal segments with dummy ends, replica pair
+       common-centroid, filter and reservoir as MIM units
+   * - lsdyn
+     - 78 x 86
+     - cells A and B drawn alike, 5 V wells apart from the 1.8 V wells
 
 .. image:: tia_layout.png
 
 .. image:: trsw_layout.png
+
+.. image:: comp_layout.png
+
+.. image:: idac_layout.png
+
+.. image:: bias_layout.png
+
+.. image:: lsdyn_layout.png
 
 Model
 -----
@@ -452,13 +484,13 @@ logic, and renders pulse-echo records of a stack of 0.5 mm of skin, 2 to
 20 mm of fat and 5 mm of muscle over bone. Its boundary finder times the
 fat-muscle echo against the skin-fat echo. The model testbench compares the
 model's bandwidth with the channel's ac testbench at every corner (row
-model_bandwidth) and finds the fat-muscle boundary in records for fat of 2
+model_bandwidth), its noise at 8 MHz with the channel's noise testbench (row
+model_noise), and finds the fat-muscle boundary in records for fat of 2
 to 20 mm (row model_boundary).
 
 Limitations
 -----------
 
-The 14 MHz bandwidth stretch is missed at ss_hot. The level shifter, DAC,
-comparator and bias block are simulated as schematics with estimated wire
-loads. The model leaves out multiple reflections, beam spreading and the
+The channel's top-level wires are not drawn and are simulated as
+estimated wire loads. The model leaves out multiple reflections, beam spreading and the
 transmit feedthrough, and takes the transducer face as matched to the skin.

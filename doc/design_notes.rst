@@ -1,11 +1,13 @@
 Design notes
 ============
 
-Each failure met while the channel was designed and its core drawn is kept
-here with its cause and its fix. Figures of the first cut come from
+Each failure met while the channel was designed and its leaves drawn is
+kept here with its cause and its fix. Figures of the first cut come from
 schematic runs at the typical corner unless a corner is named. Figures of
 the drawn core come from ``signoff sim`` runs of the testbench named, with
-tia and trsw extracted.
+tia and trsw extracted. Figures of the other four drawn leaves come from
+``signoff sim`` runs of the testbench named with that leaf, tia and trsw
+extracted, unless every leaf is said to be extracted.
 
 Transimpedance amplifier
 ------------------------
@@ -141,6 +143,21 @@ Precharge budget
    worst against 10 mV), and a stronger follower would cost standing
    current for a figure that no row needs.
 
+Bias block drawn
+   The loop testbench cut the replica loop and the two boost loops inside a
+   schematic-only copy of the block, which an extracted cell cannot offer,
+   because it is flat. The cut points (vr and vr_fb, dr and dr_fb, dm and
+   dm_fb) are now ports of the cell itself, drawn as separate pins and tied
+   together in ``spice/cicrx.spice`` as the TIA's fb is tied to out. In the
+   first drawing the drain of xfr and the source of one xfm half were open,
+   because the risers started at the level of the metal1 bridges while the
+   lead vias of the 10 um fingers sit at the finger centre. The risers now
+   start at each finger's own centre. The kit's MIM generator grows an
+   array down and to the left of the box and joins units only within a
+   column, so the 20 pF vcm array first landed on the device rows. The
+   arrays are placed by their bounding box, with metal4 bars joining the
+   top plates below each array and the bottom plates above it.
+
 Switch and level shifter
 ------------------------
 
@@ -207,6 +224,37 @@ Pulser in the operating point of the burst bench
    With the pulser connected at t = 0 and the channel starting in receive,
    the operating point pulled tia_in to 45 mV. The bench connects the
    pulser 40 ns before the burst, after the switch has opened.
+
+Shifter td 3.9 ns long once drawn
+   The first drawing gave td of 14.6 ns at tt. The gate nodes of the delay
+   chain (d1, d3) carried 16 fF of wire and the sense nodes 13 fF behind
+   their 0.42/4 um pull-ups. The 1.8 V NMOS and PMOS rows now share one gate
+   channel with the resistor ends beside it (about 7 fF on d1 and d3), the
+   buffers sit in the cell rows with each sense beside the stage it gates,
+   and each stage's resistor was cut from 77 to 65 kohm.
+
+Delay with hold high near its limit once drawn
+   delay_hold reached 4.99 ns at ss_hot, because a_rx rises through the weak
+   bypass into about 30 fF of wire. The wires were moved next to their
+   devices and the NMOS of the s1 buffer's first stage was widened from 1 to
+   2 um, so s1 trips near 1.9 V. The shifter testbench gives 4.2 ns at
+   ss_hot with every leaf extracted.
+
+Switch closed by vdd5 first once drawn
+   With vdd5 ramped first, g_s1 followed vdd5 to 1.42 V at tt, against the
+   0.4 V row. Wire capacitance lowered the share of vdd5 that the vdd loss
+   detector's MIM couples onto vdd_lost from 0.92 to 0.78, and a_rx coupled
+   13 fF to vdd5, mostly through a keeper gate. The MIM went from 5 x 5 to
+   10 x 10 um and the pull-down of a_rx from 0.42/2 to 1/0.5 um, like that of
+   b_rx. The startup testbench then gave 0.06 to 0.09 V at tt.
+
+td timed with a 2 ns step
+   The shifter testbench ran its 40 us transient with a 2 ns step limit, so
+   each td figure carried up to 1 ns of step error, and the same chain delay
+   read 0.85 ns long on one edge and 0.9 ns short on the other. The edges
+   are now timed in a short run of its own with a 50 ps step, and only the
+   static current and retention come from the long run. On the extracted
+   shifter td_off at ff, -20 C reads 9.17 ns where the coarse run read 8.51.
 
 Trim DAC, comparator and calibration logic
 ------------------------------------------
@@ -281,6 +329,30 @@ Hold released by a receive request made during the search
    cal_done by two cycles. cal_done now passes through two registers of its
    own, and a rise counts only once rx_en was sampled low after cal_done
    rose. The testbench keeps the eight failing cases.
+
+Comparator offset of 9 mV once drawn
+   The op track of the latch ran beside stb_n and took 2.9 fF of the reset
+   edge, against 1.1 fF on on. op and on now run side by side between two
+   vss shields, and the xp and xn buses are mirror images, which leaves a
+   systematic offset of about 0.2 mV on the extracted cell.
+
+DAC start-up slowed by the array's wiring
+   With the eight start-up sense units spread through the unit array, the
+   sense node pg_ready carried 137 fF (42 fF of it to pg) against 5 fF in the
+   schematic. The supply ramp coupled it up, the pg pull-down fired late and
+   overshot, and settling at tt went from 1.02 to 1.82 us. The sense units
+   now sit in a compact block whose drain line drops straight to their
+   inverter (7 fF). ng_start, which ran beside the ng and k buses, held the
+   ng push on while ng rose and let it overshoot. The six sense units of ng
+   now share one drain line with only static neighbours (9.8 fF), which
+   gives 1.24 us at tt. ng_start stays the sensitive node, at about 0.16 us
+   per 10 fF.
+
+Layout procedures that shadow others
+   A procedure named ``join`` in the bias script shadowed Tcl's own command,
+   the same trap as ``switch`` in the switch's script, and three procedures
+   of the DAC's script took the names of shared ones added to
+   ``layout/common.tcl`` at the same time. Each was renamed.
 
 Benches
 -------

@@ -205,8 +205,13 @@ README's results table records, with tia and trsw extracted.
      - high
      - The TIA is written in generator units: Cf and the pbias filter as two
        MIM units each, Rf and Rz at 1.41 um and the pbias resistor at 0.35 um,
-       under the names that Magic extracts.
-     - lvs of tia and trsw; every channel row on the extracted core
+       under the names that Magic extracts. The other leaves followed before
+       they were drawn: the 20 pF vcm filter as 16 units of 25 um, the 5 pF
+       gate reservoir as 4, the vpre reservoir and the DAC's ng filter as 2
+       each, the vcm divider at 1.41 um and the follower's drain resistors
+       at 0.69 um with their lengths recomputed.
+     - lvs of every drawn leaf in its own configuration; every channel row
+       with all six leaves extracted
    * - D2
      - A pair and tail drawn as many unit devices would multiply the
        extracted devices and slow every transient.

@@ -3,12 +3,13 @@ Verification
 
 The channel is verified by plain ngspice testbenches in ``benches/``, which
 ``signoff run signoff/cicrx.toml`` runs at the corners of the configuration
-and, where matching matters, over fixed-seed mismatch samples at tt. The TIA
-core (tia, with Rf, Cf and Cc) and the switch (trsw) are drawn, so every
-testbench that contains them simulates their netlists as Magic extracts them
-from the built GDS, with capacitance only. The level shifter, trim DAC,
-comparator and bias block are still simulated as schematics with junction
-areas and estimated wire loads, as are the top-level wires of the channel.
+and, where matching matters, over fixed-seed mismatch samples at tt. Every
+leaf of the channel (the TIA core with Rf, Cf and Cc, the switch, the level
+shifter, the trim DAC, the comparator and the bias block) is drawn, so
+every testbench simulates the leaves' netlists as Magic extracts them from
+the built GDS, with capacitance only. Only the top-level wires of the
+channel, which are not drawn, keep their estimated wire loads in
+``spice/cicrx.spice``.
 
 The corners are tt (1.8 V, 5.0 V, 27 C), ss_cold (1.71 V, 4.5 V, -20 C,
 passives high), ss_hot (1.71 V, 4.5 V, 85 C, passives high), ff_hot (1.89 V,
@@ -64,7 +65,9 @@ Testbenches
      - switch alone at the corner's vdd5 gate drive
      - ron_ohm, cin_closed_ff, cin_open_ff
    * - shifter
-     - level shifter alone loaded by the switch, hold low and high
+     - level shifter alone loaded by the switch, hold low and high. The
+       edges are timed in a 0.9 us run with a 50 ps step, the static current
+       and retention in a 40 us run that leaves each state alone for 20 us
      - delay_ns, td_ns, bbm_ns, q_vdd5_pc, istatic_ua, retain_ms
    * - dac
      - trim DAC alone, every code
@@ -79,9 +82,12 @@ Testbenches
      - tz_1mhz_dbohm, bw_mhz, peaking_db
    * - model
      - command testbench (``model/bench.py``): the amplifier, DAC, switch
-       and comparator alone, then the channel's ac testbench, all at the
-       corner, and the Python model built from the blocks' figures
-     - bw_error_pct, boundary_error_mm, and the parameters it read
+       and comparator alone, then the channel's ac and noise testbenches,
+       all at the corner, and the Python model built from the blocks'
+       figures. The noise run is read as the noise testbench reads it, with
+       the switch's share replaced by 4kT Ron
+     - bw_error_pct, noise_error_pct, boundary_error_mm, and the parameters
+       it read
    * - logic
      - Icarus testbench around a model of the channel: every code from its
        offset, reset at every cycle of the search, rx_en raised, pulsed or
@@ -117,6 +123,22 @@ match with Magic and Netgen, and its rows on the extracted netlist.
    * - trsw
      - ``signoff/trsw.toml``
      - switch_ron, switch_capacitance (ron testbench)
+   * - comp
+     - ``signoff/comp.toml``
+     - decision_1mv (comp_block testbench): inn held at 0.6 V, inp 1 mV
+       above and then 1 mV below, strobed at 10 MHz, both decisions right
+   * - idac
+     - ``signoff/idac.toml``
+     - idac_monotonic (idac_block testbench): every code step positive with
+       the output held at 0.6 V
+   * - bias
+     - ``signoff/bias.toml``
+     - vcm_accuracy (bias_block testbench): vcm within 10 mV of vdd/3, 5 us
+       after power-up with the channel's loads
+   * - lsdyn
+     - ``signoff/lsdyn.toml``
+     - block_td (lsdyn_block testbench): g_s1 rise to g_s2 rise into the
+       switch between 8 and 15 ns
 
 CPU budget
 ----------

@@ -39,21 +39,22 @@ renders pulse-echo records of skin, fat and muscle. The datasheet is doc/datashe
 | tia | spice/tia.spice | in out fb vcm nbias pbias vdd vss |
 | idac | spice/idac.spice | out trim5 trim4 trim3 trim2 trim1 trim0 vcm nbias pbias vdd vss |
 | comp | spice/comp.spice | inp inn strobe out vdd vss |
-| bias | spice/bias.spice | iref vcm vpre nbias pbias vdd vss |
+| bias | spice/bias.spice | iref vcm vpre nbias pbias vr vr_fb dr dr_fb dm dm_fb vdd vss |
 | cicrx | spice/cicrx.spice | xdcr vout vcm iref rx_gate hold trim5 trim4 trim3 trim2 trim1 trim0 strobe cmp vdd vdd5 vss |
 | cal_sar | rtl/cal_sar.sv | clk rst_n rx_en cmp trim[5:0] strobe cal_done rx_gate hold |
 
 The TIA's fb port is the far end of Rf and Cf. The channel ties it to out; the loop testbench
-opens the loop there for Tian's method.
+opens the loop there for Tian's method. In the same way the bias block brings out both ends of
+its three loops (vr and vr_fb at the replica pair's gate, dr and dr_fb and dm and dm_fb at the
+gates of the two boosts), which the channel ties together and the bias loop testbench cuts.
 
 ## Results
 
 Every figure below is from one run of `signoff run signoff/cicrx.toml` on the sources of the
-commit that carries this table. The TIA core (tia, with Rf, Cf and Cc) and the switch (trsw) are
-drawn, so every testbench that contains them simulates their netlists as Magic extracts them from
-the GDS built by `make layout` (capacitance only). The level shifter, trim DAC, comparator and
-bias block are schematics with junction areas and estimated wire loads. The Source column says
-which, per row. The corners are those of the specification, tt (1.8 V, 5.0 V, 27 C), ss_cold
+commit that carries this table. Every leaf (tia with Rf, Cf and Cc, trsw, lsdyn, idac, comp and
+bias) is drawn, so every testbench simulates the leaves' netlists as Magic extracts them from the
+GDS built by `make layout` (capacitance only). The Source column says "extracted" for each such
+row. Only the channel's top-level wires, which are not drawn, keep estimated wire loads. The corners are those of the specification, tt (1.8 V, 5.0 V, 27 C), ss_cold
 (1.71 V, 4.5 V, -20 C), ss_hot (1.71 V, 4.5 V, 85 C) and ff_hot (1.89 V, 5.5 V, 85 C), and
 ss_hot_low (1.71 V, 4.5 V, 85 C with the passives low), the least damped loop. Mismatch rows use
 fixed seeds at tt. Rows of the specification come first, then the project's own rows. The table
@@ -145,9 +146,9 @@ reference frame. doc/datasheet.rst has the curves of this run.
 
 The project needs `signoff`, the sign-off tool installed on the design machines. It runs the
 testbenches at every corner and mismatch sample and holds each figure to the specification
-(signoff/cicrx.limits.toml, included by signoff/cicrx.toml). The drawn cells have configurations
-of their own, signoff/tia.toml and signoff/trsw.toml, which require zero DRC errors, an LVS match
-and rows on the extracted cell alone. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in
+(signoff/cicrx.limits.toml, included by signoff/cicrx.toml). Each drawn leaf has a configuration
+of its own (signoff/tia.toml, trsw.toml, comp.toml, idac.toml, bias.toml and lsdyn.toml), which
+requires zero DRC errors, an LVS match and a row on the extracted cell alone. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in
 signoff/pending, and SIGNOFF FAIL means that something else failed.
 
 ## Use
@@ -159,11 +160,11 @@ the SKY130 PDK under $PDK_ROOT), two commands do all set-up themselves:
 |---|---|
 | `make echo` | builds the logic, runs one calibration and an echo frame at the typical corner, and writes build/echo_tt.png |
 | `make test` | runs the logic's self-checking testbench and reset test, and the tests of the model, the flow's report reader and the measurement scripts |
-| `make layout` | builds build/layout/tia.gds and build/layout/trsw.gds from their Magic scripts |
+| `make layout` | builds the GDS of every drawn leaf in build/layout from its Magic script |
 | `bash flow/run.sh` | takes rtl/cal_sar.sv through the stock OpenROAD flow on sky130hd at the slow and fast corners, in build/flow |
 
-`make signoff` runs the whole sign-off, and `bash .ci/run` does what CI does. Three longer runs
-stay outside CI and write their tables, misses too, into doc/verification.rst: `make crossings`
+`make signoff` runs `signoff run` on every configuration in signoff/, and `bash .ci/run` does what
+CI does. Three longer runs stay outside CI and write their tables, misses too, into doc/verification.rst: `make crossings`
 (each block's testbenches at the crossings of the ranges), `make mismatch` (calibration and
 comparator mismatch at ss_cold and ff_hot) and `make model-records` (the model's calibration
 residual over 1000 offset draws and its echo records at tt). `make datasheet-plots` draws the
@@ -171,14 +172,22 @@ datasheet's curves from the records of the last sign-off run.
 
 ## Layout
 
-layout/tia.tcl and layout/trsw.tcl place the kit's device generators in Magic and draw every wire.
-The input pair is common-centroid (a b b a) with dummies, the mirror load is interdigitated in the
-same pattern, Rf is four equal segments with a dummy at each end, and every MIM has its bottom
-plate on the low-impedance side, none on the input. The 5 V switch devices are multi-finger in
-guard rings, with wide metal on the signal path. `make layout-plots` writes the pictures below
-from the built GDS with scripts/plot_layout.py.
+Each leaf is a Magic Tcl script in layout/ that places the kit's device generators and draws every
+wire; the procedures the scripts share are in layout/common.tcl. The matching of each cell:
 
-![tia layout](doc/tia_layout.png) ![trsw layout](doc/trsw_layout.png)
+| Cell | Matching |
+|---|---|
+| tia | input pair common-centroid (a b b a) with dummies, mirror load interdigitated in the same pattern, Rf in four equal segments with a dummy at each end, every MIM's bottom plate on the low-impedance side |
+| trsw | 5 V devices multi-finger in guard rings, wide metal on the signal path |
+| comp | input pair common-centroid with dummies, latch and reset devices mirrored about the pair's axis, both input RC filters alike |
+| idac | unit sources in a 9 x 9 common-centroid array in a ring of dummies, every binary weight point-symmetric about the centre, cascodes and steering switches outside; the sink's NMOS units in an array of their own |
+| bias | vcm divider in nine equal segments between dummies, replica pair common-centroid, the 20 pF filter and 5 pF reservoir as arrays of 25 um MIM units |
+| lsdyn | cells A and B drawn alike, 5 V devices in guard rings with their vdd5 wells apart from the 1.8 V wells, delay chain of res_high_po_0p35 into gate capacitors |
+
+`make layout-plots` writes the pictures below from the built GDS with scripts/plot_layout.py.
+
+![tia layout](doc/tia_layout.png) ![trsw layout](doc/trsw_layout.png) ![comp layout](doc/comp_layout.png)
+![idac layout](doc/idac_layout.png) ![bias layout](doc/bias_layout.png) ![lsdyn layout](doc/lsdyn_layout.png)
 
 ## Layout of the repository
 
