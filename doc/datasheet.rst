@@ -206,71 +206,71 @@ analysis.
      - 75.17
      - dBohm
      - >= 71 and <= 77
-     - extracted tia and trsw, other blocks schematic
+     - extracted
    * - -3 dB bandwidth
      - C0 17.5 pF, 1 pF load
-     - 13.68
-     - 17.77
-     - 21.17
+     - 14.57
+     - 18.93
+     - 22.44
      - MHz
      - >= 10
-     - extracted tia and trsw, other blocks schematic
+     - extracted
    * - Peaking
      - C0 17.5 pF, 1 pF load
      - 0
-     - 0.03841
-     - 0.4244
+     - 0.0438
+     - 0.4464
      - dB
      - <= 1
-     - extracted tia and trsw, other blocks schematic
+     - extracted
    * - Loop phase margin, switch closed
      - ..
-     - 62.31
-     - 69.53
-     - 77.02
+     - 62.95
+     - 70.66
+     - 78.57
      - deg
      - >= 55
-     - extracted tia and trsw, other blocks schematic
+     - extracted
    * - Loop phase margin, switch open
      - ..
-     - 68.34
-     - 77.79
-     - 80.01
+     - 67.32
+     - 74.49
+     - 76
      - deg
      - >= 45
-     - extracted tia and trsw, other blocks schematic
+     - extracted
    * - Input current noise at 8 MHz
      - estimate from .noise
-     - 5.694
-     - 6.617
-     - 7.846
+     - 5.313
+     - 6.193
+     - 7.402
      - pA/rtHz
      - <= 12
-     - extracted tia and trsw, other blocks schematic
+     - extracted
    * - Output error 300 ns after the burst
      - two 8 MHz cycles, 0 to 5 V
-     - 0.03438
-     - 0.2008
-     - 0.8158
+     - 0.02935
+     - 0.1541
+     - 0.6147
      - mV
      - <= 10
-     - extracted tia and trsw, other blocks schematic
+     - extracted
    * - Lowest tia_in during a frame
      - ..
-     - 0.2175
-     - 0.2507
-     - 0.295
+     - 0.2209
+     - 0.2419
+     - 0.3007
      - V
      - >= -0.3
-     - extracted tia and trsw, other blocks schematic
+     - extracted
    * - Highest tia_in during a frame
      - ..
-     - 0.7005
-     - 0.7855
-     - 0.8042
+     - 0.699
+     - 0.7732
+     - 0.7852
      - V
      - <= 1.98
-     - extracted tia and trsw, other blocks schematic
+     - extracted
    * - Calibration time
      - clk 10 MHz
      - 43
@@ -278,23 +278,23 @@ analysis.
      - 43
      - cycles
      - <= 80
-     - extracted tia and trsw, other blocks schematic
+     - extracted
    * - Output offset after calibration
      - nominal devices
-     - 0.1504
-     - 0.4302
-     - 0.4302
+     - 0.0191
+     - 0.0191
+     - 0.4111
      - mV
      - <= 10
-     - extracted tia and trsw, other blocks schematic
+     - extracted
    * - Power
      - one frame at mid-code
-     - 1.2
-     - 1.2
-     - 1.2
+     - 1.341
+     - 1.341
+     - 1.341
      - mW
      - <= 6
-     - extracted tia and trsw, other blocks schematic
+     - extracted
    * - Ron(s1) + Ron(s2)
      - gates at vdd5
      - 53.83
@@ -302,7 +302,7 @@ analysis.
      - 74.72
      - ohm
      - <= 100
-     - extracted trsw, other blocks schematic
+     - extracted
    * - Switch capacitance at tia_in
      - closed
      - 329
@@ -310,47 +310,47 @@ analysis.
      - 337.2
      - fF
      - <= 500
-     - extracted trsw, other blocks schematic
+     - extracted
    * - rx_gate to g_s1 delay
      - ..
-     - 1.45
-     - 1.524
-     - 1.948
+     - 1.93
+     - 2.061
+     - 2.684
      - ns
      - <= 5
-     - extracted trsw, other blocks schematic
+     - extracted
    * - vdd5 charge a transition
      - ..
-     - 2.371
-     - 3.04
-     - 3.569
+     - 3.015
+     - 3.687
+     - 4.303
      - pC
      - <= 10
-     - extracted trsw, other blocks schematic
+     - extracted
    * - DAC output capacitance
      - mid-code
-     - 14.13
-     - 14.27
-     - 15.21
+     - 32.19
+     - 33.01
+     - 35.04
      - fF
      - <= 300
-     - schematic
+     - extracted
    * - Model bandwidth error
      - against the ac testbench
-     - 0.01633
-     - 0.01633
-     - 4.086
+     - 0.05185
+     - 0.5883
+     - 5.058
      - %
      - <= 10
-     - model, from blocks: extracted tia and trsw, other blocks schematic
+     - model, from blocks: extracted
    * - Model boundary error
      - fat 2 to 20 mm
-     - 0.009409
-     - 0.01071
-     - 0.01239
+     - 0.00875
+     - 0.009953
+     - 0.01146
      - mm
      - <= 0.2
-     - model, from blocks: extracted tia and trsw, other blocks schematic
+     - model, from blocks: extracted
 
 .. end characteristics
 

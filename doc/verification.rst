@@ -168,16 +168,47 @@ because Icarus runs beside ngspice through d_cosim.
      - 112 s
      - 60 s
      - 0.20
+   * - every leaf extracted
+     - 489
+     - 265 s
+     - 141 s
+     - 0.47
+   * - every leaf extracted, steps capped at 2 ns
+     - 489
+     - 123 s
+     - 70 s
+     - 0.22
 
 The extracted core costs about 27 % more than the schematic. The input pair,
 tail and stage-2 source are drawn as wide fingers (83 extracted devices in the
 core, 6 of them shorted dummies) rather than as dozens of unit devices.
 
-``.ci/run`` prints the wall time of each ``signoff run`` and of the whole run.
-On a clean clone of the sources that the README's results table comes from,
-with eight cores, it took 1037 s, of which 977 s were ``signoff run
-signoff/cicrx.toml`` (the model testbench and the OpenROAD flow of the
-logic included) and 9 s and 10 s the two drawn cells' configurations.
+With every leaf extracted the same startup run cost 2.4 times as much again.
+The trim DAC is the largest share: 257 extracted MOSFETs (46 of them shorted
+dummies of its ring) against 215 in the schematic, and its drawn wiring adds
+379 capacitors. Runs of the same deck with one leaf at a time put back as a
+schematic, five at once on an otherwise quiet machine, gave about 15 % of
+the user time for the DAC and no more than the scatter of those runs for
+each of the other three. Every transient of the channel had run with the
+0.5 ns step cap that its 0.5 ns print step implies. Capping the steps at
+2 ns halves the run (the last row) and moved no printed figure of the
+startup, calibration and echo testbenches at tt by more than 0.1 %
+(ready_us 4.852 both ways, tz_dbohm 73.841 both ways, the same trim code), so
+the calibration, echo, startup and power testbenches now cap their steps at
+2 ns. The burst testbench keeps 0.2 ns because it resolves the recovery, and
+the shifter testbench times its edges in a short run with a 50 ps step.
+These three rows were run outside signoff on the deck that ``signoff sim``
+wrote for startup at tt in supply order 0, with every leaf extracted.
+
+``.ci/run`` prints the wall time and the CPU time (user and system, with
+every process that the run started) of each ``signoff run``, the CPU time of
+all of them together and the wall time of the whole run. The sign-off run
+that the README's results table comes from took, with eight cores, 1299 s
+of wall time and 140 CPU-minutes for ``signoff/cicrx.toml`` (the model
+testbench, the OpenROAD flow of the logic and the planted faults included)
+and 11 to 35 s for each drawn leaf's own configuration. At that CPU time a
+machine with two cores needs about 70 minutes for the channel's
+configuration.
 
 Crossings
 ---------

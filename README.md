@@ -64,81 +64,82 @@ not met or not built yet are listed with their reasons in signoff/pending, which
 <!-- results -->
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | ss_hot_low | Source |
 |---|---|---|---|---|---|---|---|---|
-| transimpedance | >= 71 and <= 77 | dBohm | 73.9 | 74.8 | 75.17 | 72.82 | 72.7 | extracted tia and trsw, other blocks schematic |
-| bandwidth | >= 10 | MHz | 17.77 | 14.71 | 13.68 | 20.68 | 21.17 | extracted tia and trsw, other blocks schematic |
-| bandwidth_stretch | >= 14 (stretch) | MHz | 17.77 | 14.71 | 13.68 | 20.68 | 21.17 | extracted tia and trsw, other blocks schematic |
-| peaking | <= 1 | dB | 0.03841 | 0 | 0 | 0.4244 | 0.4035 | extracted tia and trsw, other blocks schematic |
-| phase_margin | >= 55 | deg | 69.53 | 77.02 | 74.28 | 62.31 | 62.8 | extracted tia and trsw, other blocks schematic |
-| noise | <= 12 | pA/rtHz | 6.617 | 5.694 | 7.469 | 7.846 | 7.611 | extracted tia and trsw, other blocks schematic |
-| noise_stretch | <= 8 (stretch) | pA/rtHz | 6.617 | 5.694 | 7.469 | 7.846 | 7.611 | extracted tia and trsw, other blocks schematic |
-| recovery | <= 10 | mV | 0.2008 | 0.5701 | 0.8158 | 0.03438 | 0.04119 | extracted tia and trsw, other blocks schematic |
-| input_low | >= -0.3 | V | 0.2507 | 0.295 | 0.2949 | 0.2175 | 0.2691 | extracted tia and trsw, other blocks schematic |
-| input_high | <= 1.98 | V | 0.7855 | 0.7461 | 0.7005 | 0.8042 | 0.7549 | extracted tia and trsw, other blocks schematic |
-| cal_cycles | <= 80 | cycles | 43 | 43 | 43 | 43 | 43 | extracted tia and trsw, other blocks schematic |
-| cal_residual | <= 10 | mV | 3.892 (worst of 20 samples) |  |  |  |  | extracted tia and trsw, other blocks schematic |
-| cal_residual_corners | <= 10 | mV | 0.4302 | 0.1629 | 0.1504 | 0.2291 | 0.4289 | extracted tia and trsw, other blocks schematic |
-| offset_before_trim | reported | mV | 1.565 (sigma of 20 samples) |  |  |  |  | extracted tia and trsw, other blocks schematic |
-| comparator_offset | <= 3 | mV | 1.793 (sigma of 30 samples) |  |  |  |  | schematic |
-| power | <= 6 | mW | 1.2 |  |  |  |  | extracted tia and trsw, other blocks schematic |
-| startup | <= 20 | us | 4.852 (supply_order=0), 0.0002006 (supply_order=1) | 4.852 (supply_order=0), 0.0001759 (supply_order=1) | 4.852 (supply_order=0), 0.000355 (supply_order=1) | 4.855 (supply_order=0), 0.0002828 (supply_order=1) | 4.852 (supply_order=0), 0.0003684 (supply_order=1) | extracted tia and trsw, other blocks schematic |
-| function_typical | >= 71 and <= 77 | dBohm | 73.8 |  |  |  |  | extracted tia and trsw, other blocks schematic |
-| function | >= 69 and <= 78 | dBohm | 73.8 | 74.14 | 74.55 | 73.14 | 73 | extracted tia and trsw, other blocks schematic |
-| model_bandwidth | <= 10 | % | 0.01633 | 1.74 | 0.4764 | 4.086 | 2.757 | model, from blocks: extracted tia and trsw, other blocks schematic |
-| model_boundary | <= 0.2 | mm | 0.01071 | 0.009409 | 0.01204 | 0.01239 | 0.01214 | model, from blocks: extracted tia and trsw, other blocks schematic |
+| transimpedance | >= 71 and <= 77 | dBohm | 73.9 | 74.8 | 75.17 | 72.83 | 72.7 | extracted |
+| bandwidth | >= 10 | MHz | 18.93 | 15.72 | 14.57 | 21.9 | 22.44 | extracted |
+| bandwidth_stretch | >= 14 (stretch) | MHz | 18.93 | 15.72 | 14.57 | 21.9 | 22.44 | extracted |
+| peaking | <= 1 | dB | 0.0438 | 0 | 0 | 0.4464 | 0.4067 | extracted |
+| phase_margin | >= 55 | deg | 70.66 | 78.57 | 75.41 | 62.95 | 63.8 | extracted |
+| noise | <= 12 | pA/rtHz | 6.193 | 5.313 | 6.971 | 7.402 | 7.13 | extracted |
+| noise_stretch | <= 8 (stretch) | pA/rtHz | 6.193 | 5.313 | 6.971 | 7.402 | 7.13 | extracted |
+| recovery | <= 10 | mV | 0.1541 | 0.4748 | 0.6147 | 0.02935 | 0.04287 | extracted |
+| input_low | >= -0.3 | V | 0.2419 | 0.2759 | 0.3007 | 0.2209 | 0.2709 | extracted |
+| input_high | <= 1.98 | V | 0.7732 | 0.747 | 0.699 | 0.7852 | 0.7461 | extracted |
+| cal_cycles | <= 80 | cycles | 43 | 43 | 43 | 43 | 43 | extracted |
+| cal_residual | <= 10 | mV | 5.129 (worst of 20 samples) |  |  |  |  | extracted |
+| cal_residual_corners | <= 10 | mV | 0.0191 | 0.4111 | 0.2149 | 0.0729 | 0.1148 | extracted |
+| offset_before_trim | reported | mV | 1.673 (sigma of 20 samples) |  |  |  |  | extracted |
+| comparator_offset | <= 3 | mV | 1.958 (sigma of 30 samples) |  |  |  |  | extracted |
+| power | <= 6 | mW | 1.341 |  |  |  |  | extracted |
+| startup | <= 20 | us | 4.852 (supply_order=0), 0.0002397 (supply_order=1) | 4.852 (supply_order=0), 0.0003041 (supply_order=1) | 4.852 (supply_order=0), 0.0002072 (supply_order=1) | 4.855 (supply_order=0), 0.0002903 (supply_order=1) | 4.853 (supply_order=0), 0.0003075 (supply_order=1) | extracted |
+| function_typical | >= 71 and <= 77 | dBohm | 73.84 |  |  |  |  | extracted |
+| function | >= 69 and <= 78 | dBohm | 73.84 | 74.25 | 74.68 | 73.14 | 72.98 | extracted |
+| model_bandwidth | <= 10 | % | 0.5883 | 1.28 | 0.05185 | 5.058 | 3.629 | model, from blocks: extracted |
+| model_boundary | <= 0.2 | mm | 0.009953 | 0.00875 | 0.0111 | 0.01146 | 0.01126 | model, from blocks: extracted |
 | logic_bench | <= 0 | count | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | <= 0 | count | 0 |  |  |  |  | RTL in Icarus |
 | logic_setup_slack | >= 0 | ns | 27.46 |  |  |  |  | routed logic, slow and fast Liberty |
 | logic_hold_slack | >= 0 | ns | 0.109 |  |  |  |  | routed logic, slow and fast Liberty |
 | logic_violations | <= 0 | count | 0 |  |  |  |  | routed logic, slow and fast Liberty |
-| phase_margin_open | >= 45 | deg | 77.79 | 74.74 | 80.01 | 72.66 | 68.34 | extracted tia and trsw, other blocks schematic |
-| noise_low_supply | <= 12 | pA/rtHz |  |  |  | 8.055 (vdd=1.71 vdd5=4.5) |  | extracted tia and trsw, other blocks schematic |
-| phase_margin_low_supply | >= 55 | deg |  |  |  | 62.66 (vdd=1.71 vdd5=4.5) |  | extracted tia and trsw, other blocks schematic |
-| phase_margin_open_low_supply | >= 45 | deg |  |  |  | 73.8 (vdd=1.71 vdd5=4.5) |  | extracted tia and trsw, other blocks schematic |
-| switch_ron | <= 100 | ohm | 56.77 | 53.83 | 74.72 | 61.65 | 74.72 | extracted trsw, other blocks schematic |
-| switch_capacitance | <= 500 | fF | 332.4 | 335.1 | 337.2 | 329 | 337.2 | extracted trsw, other blocks schematic |
-| shifter_delay | <= 5 | ns | 1.524 | 1.661 | 1.948 | 1.45 | 1.945 | extracted trsw, other blocks schematic |
-| shifter_delay_hold | <= 5 | ns | 2.369 | 2.554 | 3.025 | 2.219 | 3.031 | extracted trsw, other blocks schematic |
-| shifter_td | >= 8 and <= 15 | ns | 10.26 | 13.31 | 12.34 | 9.851 | 10.38 | extracted trsw, other blocks schematic |
-| shifter_td_off | >= 8 and <= 15 | ns | 10.63 | 11.61 | 12.31 | 9.995 | 8.876 | extracted trsw, other blocks schematic |
-| shifter_td_hold | >= 8 and <= 15 | ns | 10.41 | 12.61 | 12.48 | 10.43 | 9.454 | extracted trsw, other blocks schematic |
-| shifter_td_cold | >= 8 and <= 15 | ns |  |  |  | 9.44 (temp=-20) |  | extracted trsw, other blocks schematic |
-| shifter_td_off_cold | >= 8 and <= 15 | ns |  |  |  | 9.351 (temp=-20) |  | extracted trsw, other blocks schematic |
-| shifter_td_hold_cold | >= 8 and <= 15 | ns |  |  |  | 8.92 (temp=-20) |  | extracted trsw, other blocks schematic |
-| shifter_break_before_make | >= 0.5 | ns | 1.855 | 1.994 | 2.758 | 1.381 | 2.482 | extracted trsw, other blocks schematic |
-| shifter_break_before_make_off | >= 0.5 | ns | 1.96 | 2.01 | 2.69 | 1.57 | 2.74 | extracted trsw, other blocks schematic |
-| shifter_break_before_make_hold | >= 0.5 | ns | 1.755 | 2.264 | 2.562 | 1.936 | 2.386 | extracted trsw, other blocks schematic |
-| shifter_charge | <= 10 | pC | 3.04 | 2.371 | 2.581 | 3.569 | 2.608 | extracted trsw, other blocks schematic |
-| shifter_static_current | <= 0.1 | uA | 0.0004829 | 0.0002072 | 0.0007486 | 0.005381 | 0.0006479 | extracted trsw, other blocks schematic |
-| shifter_retention | >= 20 | ms | 9990 | 999 | 1249 | 1248 | 713.5 | extracted trsw, other blocks schematic |
-| recovery_after_idle | <= 10 | mV | 8.635e-05 (idle=1) | 0.0001217 (idle=1) | 0.0001592 (idle=1) | 0.0004969 (idle=1) | 0.0002884 (idle=1) | extracted tia and trsw, other blocks schematic |
-| input_high_after_idle | <= 1.98 | V | 0.6429 (idle=1) | 0.5979 (idle=1) | 0.6027 (idle=1) | 0.6743 (idle=1) | 0.5908 (idle=1) | extracted tia and trsw, other blocks schematic |
-| input_low_after_idle | >= -0.3 | V | 0.5897 (idle=1) | 0.5554 (idle=1) | 0.5548 (idle=1) | 0.6113 (idle=1) | 0.5216 (idle=1) | extracted tia and trsw, other blocks schematic |
-| startup_gate_s1 | <= 0.4 | V | 0.04726 (supply_order=0), 0.0613 (supply_order=1) | 0.05362 (supply_order=0), 0.0672 (supply_order=1) | 0.04759 (supply_order=0), 0.05554 (supply_order=1) | 0.1024 (supply_order=0), 0.05118 (supply_order=1) | 0.05286 (supply_order=0), 0.05548 (supply_order=1) | extracted tia and trsw, other blocks schematic |
-| startup_gate_s2 | <= 0.4 | V | 0.05518 (supply_order=0), 0.1686 (supply_order=1) | 0.06427 (supply_order=0), 0.1689 (supply_order=1) | 0.0514 (supply_order=0), 0.154 (supply_order=1) | 0.0426 (supply_order=0), 0.1606 (supply_order=1) | 0.05155 (supply_order=0), 0.1539 (supply_order=1) | extracted tia and trsw, other blocks schematic |
-| startup_input_high | <= 1.98 | V | 0.7058 (supply_order=0), 0.7059 (supply_order=1) | 0.7168 (supply_order=0), 0.7163 (supply_order=1) | 0.5827 (supply_order=0), 0.5817 (supply_order=1) | 0.6728 (supply_order=0), 0.6729 (supply_order=1) | 0.6465 (supply_order=0), 0.6458 (supply_order=1) | extracted tia and trsw, other blocks schematic |
-| startup_input_low | >= -0.3 | V | -0.0004426 (supply_order=0), -9.739e-07 (supply_order=1) | -0.0005029 (supply_order=0), -6.119e-08 (supply_order=1) | -0.000381 (supply_order=0), -2.163e-07 (supply_order=1) | -0.000344 (supply_order=0), -1.794e-06 (supply_order=1) | -0.0003742 (supply_order=0), -2.44e-07 (supply_order=1) | extracted tia and trsw, other blocks schematic |
-| dac_monotonic | >= 1 | flag | 1 | 1 | 1 | 1 | 1 | schematic |
-| dac_output_capacitance | <= 300 | fF | 14.27 | 14.13 | 14.82 | 15.21 | 14.94 | schematic |
-| dac_vcm_load | <= 1 | nA | 0 | 0 | 0 | 0 | 0 | schematic |
-| dac_settling | <= 2 | us | 1.141 | 1.19 | 1.124 | 0.9558 | 1.073 | schematic |
-| bias_loop_phase_margin | >= 45 | deg | 80.77 | 82.13 | 83.06 | 80.63 | 80.38 | extracted trsw, other blocks schematic |
-| bias_boost_phase_margin | >= 45 | deg | 68.43 | 72.36 | 68.64 | 66.78 | 63.83 | extracted trsw, other blocks schematic |
-| cal_vcm_shift | <= 1 (stretch) | mV | 0.4477 | 0.2272 | 0.3961 | 0.7557 | 0.5361 | extracted tia and trsw, other blocks schematic |
-| precharge_droop | reported | mV | 259.9 | 260.6 | 232.2 | 275.9 | 252.6 | extracted tia and trsw, other blocks schematic |
-| precharge_step | reported | pC | 0.6714 | 0.6992 | 0.6387 | 0.7927 | 1.275 | extracted tia and trsw, other blocks schematic |
+| phase_margin_open | >= 45 | deg | 74.49 | 68.13 | 76 | 72 | 67.32 | extracted |
+| noise_low_supply | <= 12 | pA/rtHz |  |  |  | 7.679 (vdd=1.71 vdd5=4.5) |  | extracted |
+| phase_margin_low_supply | >= 55 | deg |  |  |  | 62.88 (vdd=1.71 vdd5=4.5) |  | extracted |
+| phase_margin_open_low_supply | >= 45 | deg |  |  |  | 73.89 (vdd=1.71 vdd5=4.5) |  | extracted |
+| switch_ron | <= 100 | ohm | 56.77 | 53.83 | 74.72 | 61.65 | 74.72 | extracted |
+| switch_capacitance | <= 500 | fF | 332.4 | 335.1 | 337.2 | 329 | 337.2 | extracted |
+| shifter_delay | <= 5 | ns | 2.061 | 2.299 | 2.684 | 1.93 | 2.683 | extracted |
+| shifter_delay_hold | <= 5 | ns | 3.181 | 3.527 | 4.177 | 2.956 | 4.176 | extracted |
+| shifter_td | >= 8 and <= 15 | ns | 11.71 | 14.16 | 14.19 | 10.33 | 11.74 | extracted |
+| shifter_td_off | >= 8 and <= 15 | ns | 10.83 | 12.9 | 12.85 | 10.16 | 9.974 | extracted |
+| shifter_td_hold | >= 8 and <= 15 | ns | 11.01 | 13.45 | 13.18 | 9.695 | 10.73 | extracted |
+| shifter_td_cold | >= 8 and <= 15 | ns |  |  |  | 9.65 (temp=-20) |  | extracted |
+| shifter_td_off_cold | >= 8 and <= 15 | ns |  |  |  | 9.166 (temp=-20) |  | extracted |
+| shifter_td_hold_cold | >= 8 and <= 15 | ns |  |  |  | 9.19 (temp=-20) |  | extracted |
+| shifter_break_before_make | >= 0.5 | ns | 2.387 | 2.648 | 3.495 | 2.223 | 3.495 | extracted |
+| shifter_break_before_make_off | >= 0.5 | ns | 2.415 | 2.708 | 3.583 | 2.165 | 3.583 | extracted |
+| shifter_break_before_make_hold | >= 0.5 | ns | 2.36 | 2.625 | 3.455 | 2.195 | 3.456 | extracted |
+| shifter_charge | <= 10 | pC | 3.687 | 3.015 | 3.195 | 4.303 | 3.195 | extracted |
+| shifter_static_current | <= 0.1 | uA | 0.0003224 | 0.0004882 | 0.0009554 | 0.00592 | 0.0008068 | extracted |
+| shifter_retention | >= 20 | ms | 2497 | 1249 | 9989 | 9986 | 908.1 | extracted |
+| recovery_after_idle | <= 10 | mV | 0.0001059 (idle=1) | 0.0002454 (idle=1) | 0.0001817 (idle=1) | 0.0003397 (idle=1) | 0.0008189 (idle=1) | extracted |
+| input_high_after_idle | <= 1.98 | V | 0.6346 (idle=1) | 0.5978 (idle=1) | 0.5984 (idle=1) | 0.6641 (idle=1) | 0.5922 (idle=1) | extracted |
+| input_low_after_idle | >= -0.3 | V | 0.5902 (idle=1) | 0.5563 (idle=1) | 0.5554 (idle=1) | 0.6123 (idle=1) | 0.5239 (idle=1) | extracted |
+| startup_gate_s1 | <= 0.4 | V | 0.07324 (supply_order=0), 0.08763 (supply_order=1) | 0.08415 (supply_order=0), 0.09829 (supply_order=1) | 0.07115 (supply_order=0), 0.08014 (supply_order=1) | 0.06043 (supply_order=0), 0.07135 (supply_order=1) | 0.07207 (supply_order=0), 0.0801 (supply_order=1) | extracted |
+| startup_gate_s2 | <= 0.4 | V | 0.09991 (supply_order=0), 0.2023 (supply_order=1) | 0.1164 (supply_order=0), 0.211 (supply_order=1) | 0.09612 (supply_order=0), 0.1856 (supply_order=1) | 0.0813 (supply_order=0), 0.1845 (supply_order=1) | 0.09686 (supply_order=0), 0.1856 (supply_order=1) | extracted |
+| startup_input_high | <= 1.98 | V | 0.6866 (supply_order=0), 0.6855 (supply_order=1) | 0.7044 (supply_order=0), 0.7054 (supply_order=1) | 0.6133 (supply_order=0), 0.6136 (supply_order=1) | 0.6536 (supply_order=0), 0.6546 (supply_order=1) | 0.6444 (supply_order=0), 0.6444 (supply_order=1) | extracted |
+| startup_input_low | >= -0.3 | V | -0.0007257 (supply_order=0), 3.726e-19 (supply_order=1) | -0.0008624 (supply_order=0), -1.047e-16 (supply_order=1) | -0.000644 (supply_order=0), -1.44e-18 (supply_order=1) | -0.0005643 (supply_order=0), -5.263e-18 (supply_order=1) | -0.0006037 (supply_order=0), -7.823e-19 (supply_order=1) | extracted |
+| dac_monotonic | >= 1 | flag | 1 | 1 | 1 | 1 | 1 | extracted |
+| dac_output_capacitance | <= 300 | fF | 33.01 | 32.19 | 33.48 | 35.04 | 33.97 | extracted |
+| dac_vcm_load | <= 1 | nA | 0 | 0 | 0 | 0 | 0 | extracted |
+| dac_settling | <= 2 | us | 1.23 | 1.009 | 1.186 | 1.076 | 1.139 | extracted |
+| bias_loop_phase_margin | >= 45 | deg | 81 | 82.33 | 83.23 | 80.84 | 80.65 | extracted |
+| bias_boost_phase_margin | >= 45 | deg | 68.96 | 72.2 | 68.99 | 67.89 | 64.55 | extracted |
+| model_noise | <= 10 | % | 4.011 | 3.547 | 2.61 | 2.92 | 5.039 | model, from blocks: extracted |
+| cal_vcm_shift | <= 1 (stretch) | mV | 0.4587 | 0.2368 | 0.3988 | 0.7673 | 0.5521 | extracted |
+| precharge_droop | reported | mV | 254.1 | 263.7 | 252.1 | 265.3 | 257.2 | extracted |
+| precharge_step | reported | pC | 0.5499 | 0.6495 | 0.5097 | 0.6116 | 1.142 | extracted |
 <!-- /results -->
 
-In that run every binding row of the specification is met at every corner with the core
-extracted, and the 14 MHz bandwidth stretch is missed at ss_hot (13.7 MHz). The model's bandwidth
-agrees with the channel's ac testbench within 4.1 % (ff_hot) and its echo records place the
-fat-muscle boundary within 0.013 mm. The routed calibration logic keeps 27.5 ns of setup and
-0.11 ns of hold slack with no violation. The planted schematic fault tia_cc_without_rz is no longer
-caught, because the channel now simulates the extracted core. It stands in signoff/pending as a
-listed miss beside its layout twin, tia_rz_shorted, which is caught. With that miss and the blocks
-that are not drawn yet in signoff/pending, the verdict is SIGNOFF OPEN. The plot below is the echo
-testbench's record at tt from the same run (doc/echo_tt.png, written by scripts/plot_echo.py): the
-calibration ends at 4.45 us, and the lower panel is the echo frame less the
-reference frame. doc/datasheet.rst has the curves of this run.
+In that run every binding row and every project row is met at every corner with all six leaves
+extracted, and so are both stretch rows: the bandwidth is at least 14.6 MHz (ss_hot) and the
+noise at most 7.4 pA/rtHz (ff_hot), 7.7 pA/rtHz at ff with 1.71 V. The model's bandwidth agrees
+with the channel's ac testbench within 5.1 % (ff_hot) and its noise at 8 MHz with the noise
+testbench within 5.0 % (ss_hot_low), and its echo records place the fat-muscle boundary within
+0.012 mm. The routed calibration logic keeps 27.5 ns of setup and 0.11 ns of hold slack with no
+violation. Every planted fault is caught, and the verdict is SIGNOFF PASS. signoff/pending holds
+only the reference distribution of the seven-channel array, which is not built yet. The plot
+below is the echo testbench's record at tt from the same run (doc/echo_tt.png, written by
+scripts/plot_echo.py): the calibration ends at 4.45 us, and the lower panel is the echo frame
+less the reference frame. doc/datasheet.rst has the curves of this run.
 
 ![echo record at tt](doc/echo_tt.png)
 
