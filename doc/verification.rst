@@ -244,100 +244,100 @@ Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
      - Status
    * - transimpedance at 1 MHz from xdcr current to vout
      - at least 71, at most 77
-     - 72.343
+     - 72.344
      - dBohm
      - ss_cold_low
-     - met on the schematic
+     - met
    * - -3 dB bandwidth with the 17.5 pF source
      - at least 10
-     - 23.657
+     - 25.193
      - MHz
      - ss_cold_low
-     - met on the schematic
+     - met
    * - -3 dB bandwidth, stretch goal
      - at least 14
-     - 23.657
+     - 25.193
      - MHz
      - ss_cold_low
-     - met on the schematic (stretch)
+     - met (stretch)
    * - closed-loop peaking above the 1 MHz transimpedance
      - at most 1
-     - 0.22626
+     - 0.21914
      - dB
      - ss_cold_low
-     - met on the schematic
+     - met
    * - TIA loop phase margin with the transducer and switch at its input
      - at least 55
-     - 64.569
+     - 65.869
      - deg
      - ss_cold_low
-     - met on the schematic
+     - met
    * - input-referred current noise at 8 MHz, from .noise
      - at most 12
-     - 5.8217
+     - 5.4537
      - pA/rtHz
      - ss_cold_low
-     - met on the schematic
+     - met
    * - input-referred current noise at 8 MHz, stretch goal
      - at most 8
-     - 5.8217
+     - 5.4537
      - pA/rtHz
      - ss_cold_low
-     - met on the schematic (stretch)
+     - met (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.044175
+     - 0.01946
      - mV
      - ss_cold_low
-     - met on the schematic
+     - met
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.26248
+     - 0.25259
      - V
      - ss_cold_low
-     - met on the schematic
+     - met
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.80374
+     - 0.79181
      - V
      - ss_cold_low
-     - met on the schematic
+     - met
    * - clock cycles from reset release to cal_done
      - at most 80
      - 43
      - cycles
      - ss_cold_low
-     - met on the schematic
+     - met
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
-     - 0.1051
+     - 0.1431
      - mV
      - ss_cold_low
-     - met on the schematic
+     - met
    * - TIA loop phase margin with the switch open, as in transmit and calibration
      - at least 45
-     - 70.629
+     - 68.382
      - deg
      - ss_cold_low
-     - met on the schematic
+     - met
    * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
      - at most 12
-     - 5.8217
+     - 5.4537
      - pA/rtHz
      - ss_cold_low vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
      - at least 55
-     - 64.569
+     - 65.869
      - deg
      - ss_cold_low vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
      - at least 45
-     - 70.629
+     - 68.382
      - deg
      - ss_cold_low vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - Ron(s1) + Ron(s2) with the corner's vdd5 on the gates, channel at 0.6 V
      - at most 100
      - 53.825
@@ -352,160 +352,160 @@ Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
      - met
    * - rx_gate rise to g_s1 at half of vdd5, hold low
      - at most 5
-     - 1.6801
+     - 2.2984
      - ns
      - ss_cold_low
-     - met on the schematic
+     - met
    * - rx_gate rise to g_s1 at half of vdd5, hold high
      - at most 5
-     - 2.5574
+     - 3.5269
      - ns
      - ss_cold_low
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold low
      - at least 8, at most 15
-     - 10.057
+     - 11.598
      - ns
      - ss_cold_low
-     - met on the schematic
+     - met
    * - g_s1 fall to g_s2 fall, hold low
      - at least 8, at most 15
-     - 9.4065
+     - 10.128
      - ns
      - ss_cold_low
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold high
      - at least 8, at most 15
-     - 10.061
+     - 10.888
      - ns
      - ss_cold_low
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold low, ff at -20 C
      - at least 8, at most 15
-     - 10.057
+     - 11.598
      - ns
      - ss_cold_low temp=-20
-     - met on the schematic
+     - met
    * - g_s1 fall to g_s2 fall, hold low, ff at -20 C
      - at least 8, at most 15
-     - 9.4065
+     - 10.128
      - ns
      - ss_cold_low temp=-20
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold high, ff at -20 C
      - at least 8, at most 15
-     - 10.061
+     - 10.888
      - ns
      - ss_cold_low temp=-20
-     - met on the schematic
+     - met
    * - sh open before s2 closes, hold low
      - at least 0.5
-     - 2.1899
+     - 2.6521
      - ns
      - ss_cold_low
-     - met on the schematic
+     - met
    * - s2 open before sh closes, hold low
      - at least 0.5
-     - 2.28
+     - 2.7114
      - ns
      - ss_cold_low
-     - met on the schematic
+     - met
    * - sh open before s2 closes, hold high
      - at least 0.5
-     - 2.0437
+     - 2.6293
      - ns
      - ss_cold_low
-     - met on the schematic
+     - met
    * - vdd5 charge for one transition, the larger of rise and fall
      - at most 10
-     - 2.4871
+     - 3.0156
      - pC
      - ss_cold_low
-     - met on the schematic
+     - met
    * - settled vdd5 current with hold low, the larger of the two states
      - at most 0.1
-     - 0.00024085
+     - 0.00043202
      - uA
      - ss_cold_low
-     - met on the schematic
+     - met
    * - retention of the stored state with hold low, at least twice the 10 ms idle time of the logic
      - at least 20
-     - 1110
+     - 9990
      - ms
      - ss_cold_low
-     - met on the schematic
+     - met
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 0.0002637
+     - 0.0011451
      - mV
      - ss_cold_low idle=1
-     - met on the schematic
+     - met
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.59805
+     - 0.60503
      - V
      - ss_cold_low idle=1
-     - met on the schematic
+     - met
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.53514
+     - 0.5373
      - V
      - ss_cold_low idle=1
-     - met on the schematic
+     - met
    * - every code step of the trim DAC is positive
      - at least 1
      - 1
      - flag
      - ss_cold_low
-     - met on the schematic
+     - met
    * - capacitance that the trim DAC adds at tia_in
      - at most 300
-     - 14.209
+     - 32.576
      - fF
      - ss_cold_low
-     - met on the schematic
+     - met
    * - change of the vcm load current over all codes
      - at most 1
      - 0
      - nA
      - ss_cold_low
-     - met on the schematic
+     - met
    * - from vdd at 90% until codes 0 and 63 are within one LSB of their final current
      - at most 2
-     - 1.1543
+     - 0.99037
      - us
      - ss_cold_low
-     - met on the schematic
+     - met
    * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
      - at least 45
-     - 80.004
+     - 80.294
      - deg
      - ss_cold_low
      - met
    * - lowest phase margin of the vpre follower and boost loop while the boost carries 0.5 to 5 mA of precharge
      - at least 45
-     - 70.271
+     - 70.512
      - deg
      - ss_cold_low
      - met
    * - largest vcm shift at a comparator decision during the search
      - at most 1
-     - 0.3029
+     - 0.3302
      - mV
      - ss_cold_low
-     - met on the schematic (stretch)
+     - met (stretch)
    * - largest droop of vpre while it precharges the transducer
      - no limit
-     - 276.51
+     - 272.78
      - mV
      - ss_cold_low
-     - measured on the schematic (stretch)
+     - measured (stretch)
    * - charge into Cf when s2 closes
      - no limit
-     - 1.1237
+     - 0.98919
      - pC
      - ss_cold_low
-     - measured on the schematic (stretch)
+     - measured (stretch)
 
 Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -523,100 +523,100 @@ Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
      - Status
    * - transimpedance at 1 MHz from xdcr current to vout
      - at least 71, at most 77
-     - 72.703
+     - 72.704
      - dBohm
      - ss_hot_low
-     - met on the schematic
+     - met
    * - -3 dB bandwidth with the 17.5 pF source
      - at least 10
-     - 21.168
+     - 22.442
      - MHz
      - ss_hot_low
-     - met on the schematic
+     - met
    * - -3 dB bandwidth, stretch goal
      - at least 14
-     - 21.168
+     - 22.442
      - MHz
      - ss_hot_low
-     - met on the schematic (stretch)
+     - met (stretch)
    * - closed-loop peaking above the 1 MHz transimpedance
      - at most 1
-     - 0.40348
+     - 0.4067
      - dB
      - ss_hot_low
-     - met on the schematic
+     - met
    * - TIA loop phase margin with the transducer and switch at its input
      - at least 55
-     - 62.799
+     - 63.803
      - deg
      - ss_hot_low
-     - met on the schematic
+     - met
    * - input-referred current noise at 8 MHz, from .noise
      - at most 12
-     - 7.6106
+     - 7.1296
      - pA/rtHz
      - ss_hot_low
-     - met on the schematic
+     - met
    * - input-referred current noise at 8 MHz, stretch goal
      - at most 8
-     - 7.6106
+     - 7.1296
      - pA/rtHz
      - ss_hot_low
-     - met on the schematic (stretch)
+     - met (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.041192
+     - 0.042868
      - mV
      - ss_hot_low
-     - met on the schematic
+     - met
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.26906
+     - 0.27086
      - V
      - ss_hot_low
-     - met on the schematic
+     - met
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.75485
+     - 0.7461
      - V
      - ss_hot_low
-     - met on the schematic
+     - met
    * - clock cycles from reset release to cal_done
      - at most 80
      - 43
      - cycles
      - ss_hot_low
-     - met on the schematic
+     - met
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
-     - 0.4289
+     - 0.1148
      - mV
      - ss_hot_low
-     - met on the schematic
+     - met
    * - TIA loop phase margin with the switch open, as in transmit and calibration
      - at least 45
-     - 68.342
+     - 67.317
      - deg
      - ss_hot_low
-     - met on the schematic
+     - met
    * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
      - at most 12
-     - 7.6106
+     - 7.1296
      - pA/rtHz
      - ss_hot_low vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
      - at least 55
-     - 62.799
+     - 63.803
      - deg
      - ss_hot_low vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
      - at least 45
-     - 68.342
+     - 67.317
      - deg
      - ss_hot_low vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - Ron(s1) + Ron(s2) with the corner's vdd5 on the gates, channel at 0.6 V
      - at most 100
      - 74.716
@@ -631,160 +631,160 @@ Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
      - met
    * - rx_gate rise to g_s1 at half of vdd5, hold low
      - at most 5
-     - 1.9453
+     - 2.6835
      - ns
      - ss_hot_low
-     - met on the schematic
+     - met
    * - rx_gate rise to g_s1 at half of vdd5, hold high
      - at most 5
-     - 3.0306
+     - 4.1765
      - ns
      - ss_hot_low
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold low
      - at least 8, at most 15
-     - 10.385
+     - 11.743
      - ns
      - ss_hot_low
-     - met on the schematic
+     - met
    * - g_s1 fall to g_s2 fall, hold low
      - at least 8, at most 15
-     - 8.8756
+     - 9.9736
      - ns
      - ss_hot_low
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold high
      - at least 8, at most 15
-     - 9.4543
+     - 10.726
      - ns
      - ss_hot_low
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold low, ff at -20 C
      - at least 8, at most 15
-     - 10.057
+     - 11.598
      - ns
      - ss_hot_low temp=-20
-     - met on the schematic
+     - met
    * - g_s1 fall to g_s2 fall, hold low, ff at -20 C
      - at least 8, at most 15
-     - 9.4065
+     - 10.128
      - ns
      - ss_hot_low temp=-20
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold high, ff at -20 C
      - at least 8, at most 15
-     - 10.061
+     - 10.888
      - ns
      - ss_hot_low temp=-20
-     - met on the schematic
+     - met
    * - sh open before s2 closes, hold low
      - at least 0.5
-     - 2.4817
+     - 3.4955
      - ns
      - ss_hot_low
-     - met on the schematic
+     - met
    * - s2 open before sh closes, hold low
      - at least 0.5
-     - 2.74
+     - 3.583
      - ns
      - ss_hot_low
-     - met on the schematic
+     - met
    * - sh open before s2 closes, hold high
      - at least 0.5
-     - 2.3859
+     - 3.4555
      - ns
      - ss_hot_low
-     - met on the schematic
+     - met
    * - vdd5 charge for one transition, the larger of rise and fall
      - at most 10
-     - 2.6076
+     - 3.1946
      - pC
      - ss_hot_low
-     - met on the schematic
+     - met
    * - settled vdd5 current with hold low, the larger of the two states
      - at most 0.1
-     - 0.00064788
+     - 0.0008068
      - uA
      - ss_hot_low
-     - met on the schematic
+     - met
    * - retention of the stored state with hold low, at least twice the 10 ms idle time of the logic
      - at least 20
-     - 713.54
+     - 908.11
      - ms
      - ss_hot_low
-     - met on the schematic
+     - met
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 0.00028837
+     - 0.00081885
      - mV
      - ss_hot_low idle=1
-     - met on the schematic
+     - met
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.59076
+     - 0.59223
      - V
      - ss_hot_low idle=1
-     - met on the schematic
+     - met
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.52162
+     - 0.52392
      - V
      - ss_hot_low idle=1
-     - met on the schematic
+     - met
    * - every code step of the trim DAC is positive
      - at least 1
      - 1
      - flag
      - ss_hot_low
-     - met on the schematic
+     - met
    * - capacitance that the trim DAC adds at tia_in
      - at most 300
-     - 14.942
+     - 33.969
      - fF
      - ss_hot_low
-     - met on the schematic
+     - met
    * - change of the vcm load current over all codes
      - at most 1
      - 0
      - nA
      - ss_hot_low
-     - met on the schematic
+     - met
    * - from vdd at 90% until codes 0 and 63 are within one LSB of their final current
      - at most 2
-     - 1.0728
+     - 1.139
      - us
      - ss_hot_low
-     - met on the schematic
+     - met
    * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
      - at least 45
-     - 80.379
+     - 80.647
      - deg
      - ss_hot_low
      - met
    * - lowest phase margin of the vpre follower and boost loop while the boost carries 0.5 to 5 mA of precharge
      - at least 45
-     - 63.829
+     - 64.55
      - deg
      - ss_hot_low
      - met
    * - largest vcm shift at a comparator decision during the search
      - at most 1
-     - 0.5361
+     - 0.5521
      - mV
      - ss_hot_low
-     - met on the schematic (stretch)
+     - met (stretch)
    * - largest droop of vpre while it precharges the transducer
      - no limit
-     - 252.63
+     - 257.19
      - mV
      - ss_hot_low
-     - measured on the schematic (stretch)
+     - measured (stretch)
    * - charge into Cf when s2 closes
      - no limit
-     - 1.2746
+     - 1.1419
      - pC
      - ss_hot_low
-     - measured on the schematic (stretch)
+     - measured (stretch)
 
 Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -802,100 +802,100 @@ Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
      - Status
    * - transimpedance at 1 MHz from xdcr current to vout
      - at least 71, at most 77
-     - 75.295
+     - 75.297
      - dBohm
      - ff_hot_high
-     - met on the schematic
+     - met
    * - -3 dB bandwidth with the 17.5 pF source
      - at least 10
-     - 13.379
+     - 14.254
      - MHz
      - ff_hot_high
-     - met on the schematic
+     - met
    * - -3 dB bandwidth, stretch goal
      - at least 14
-     - 13.379
+     - 14.254
      - MHz
      - ff_hot_high
-     - missed on the schematic (stretch)
+     - met (stretch)
    * - closed-loop peaking above the 1 MHz transimpedance
      - at most 1
-     - 0
+     - 0.00023652
      - dB
      - ff_hot_high
-     - met on the schematic
+     - met
    * - TIA loop phase margin with the transducer and switch at its input
      - at least 55
-     - 73.715
+     - 74.452
      - deg
      - ff_hot_high
-     - met on the schematic
+     - met
    * - input-referred current noise at 8 MHz, from .noise
      - at most 12
-     - 7.7146
+     - 7.2492
      - pA/rtHz
      - ff_hot_high
-     - met on the schematic
+     - met
    * - input-referred current noise at 8 MHz, stretch goal
      - at most 8
-     - 7.7146
+     - 7.2492
      - pA/rtHz
      - ff_hot_high
-     - met on the schematic (stretch)
+     - met (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 1.301
+     - 0.93012
      - mV
      - ff_hot_high
-     - met on the schematic
+     - met
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.23979
+     - 0.24363
      - V
      - ff_hot_high
-     - met on the schematic
+     - met
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.75756
+     - 0.74142
      - V
      - ff_hot_high
-     - met on the schematic
+     - met
    * - clock cycles from reset release to cal_done
      - at most 80
      - 43
      - cycles
      - ff_hot_high
-     - met on the schematic
+     - met
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
-     - 0.5866
+     - 0.3929
      - mV
      - ff_hot_high
-     - met on the schematic
+     - met
    * - TIA loop phase margin with the switch open, as in transmit and calibration
      - at least 45
-     - 83.669
+     - 79.983
      - deg
      - ff_hot_high
-     - met on the schematic
+     - met
    * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
      - at most 12
-     - 7.9281
+     - 7.5292
      - pA/rtHz
      - ff_hot_high vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
      - at least 55
-     - 73.429
+     - 73.662
      - deg
      - ff_hot_high vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
      - at least 45
-     - 86.175
+     - 84.086
      - deg
      - ff_hot_high vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - Ron(s1) + Ron(s2) with the corner's vdd5 on the gates, channel at 0.6 V
      - at most 100
      - 61.655
@@ -910,160 +910,160 @@ Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
      - met
    * - rx_gate rise to g_s1 at half of vdd5, hold low
      - at most 5
-     - 1.4496
+     - 1.9304
      - ns
      - ff_hot_high
-     - met on the schematic
+     - met
    * - rx_gate rise to g_s1 at half of vdd5, hold high
      - at most 5
-     - 2.2177
+     - 2.9566
      - ns
      - ff_hot_high
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold low
      - at least 8, at most 15
-     - 12.935
+     - 12.857
      - ns
      - ff_hot_high
-     - met on the schematic
+     - met
    * - g_s1 fall to g_s2 fall, hold low
      - at least 8, at most 15
-     - 14.14
+     - 13.389
      - ns
      - ff_hot_high
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold high
      - at least 8, at most 15
-     - 11.282
+     - 12.229
      - ns
      - ff_hot_high
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold low, ff at -20 C
      - at least 8, at most 15
-     - 10.99
+     - 12.099
      - ns
      - ff_hot_high temp=-20
-     - met on the schematic
+     - met
    * - g_s1 fall to g_s2 fall, hold low, ff at -20 C
      - at least 8, at most 15
-     - 11.792
+     - 12.035
      - ns
      - ff_hot_high temp=-20
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold high, ff at -20 C
      - at least 8, at most 15
-     - 10.83
+     - 11.644
      - ns
      - ff_hot_high temp=-20
-     - met on the schematic
+     - met
    * - sh open before s2 closes, hold low
      - at least 0.5
-     - 1.5523
+     - 2.2236
      - ns
      - ff_hot_high
-     - met on the schematic
+     - met
    * - s2 open before sh closes, hold low
      - at least 0.5
-     - 1.49
+     - 2.1635
      - ns
      - ff_hot_high
-     - met on the schematic
+     - met
    * - sh open before s2 closes, hold high
      - at least 0.5
-     - 1.1025
+     - 2.195
      - ns
      - ff_hot_high
-     - met on the schematic
+     - met
    * - vdd5 charge for one transition, the larger of rise and fall
      - at most 10
-     - 3.2995
+     - 4.3035
      - pC
      - ff_hot_high
-     - met on the schematic
+     - met
    * - settled vdd5 current with hold low, the larger of the two states
      - at most 0.1
-     - 0.0053443
+     - 0.0059072
      - uA
      - ff_hot_high
-     - met on the schematic
+     - met
    * - retention of the stored state with hold low, at least twice the 10 ms idle time of the logic
      - at least 20
-     - 2496.9
+     - 9985.5
      - ms
      - ff_hot_high
-     - met on the schematic
+     - met
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 0.0015282
+     - 0.0028954
      - mV
      - ff_hot_high idle=1
-     - met on the schematic
+     - met
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.68854
+     - 0.68741
      - V
      - ff_hot_high idle=1
-     - met on the schematic
+     - met
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.62519
+     - 0.61925
      - V
      - ff_hot_high idle=1
-     - met on the schematic
+     - met
    * - every code step of the trim DAC is positive
      - at least 1
      - 1
      - flag
      - ff_hot_high
-     - met on the schematic
+     - met
    * - capacitance that the trim DAC adds at tia_in
      - at most 300
-     - 15.069
+     - 34.452
      - fF
      - ff_hot_high
-     - met on the schematic
+     - met
    * - change of the vcm load current over all codes
      - at most 1
      - 0
      - nA
      - ff_hot_high
-     - met on the schematic
+     - met
    * - from vdd at 90% until codes 0 and 63 are within one LSB of their final current
      - at most 2
-     - 1.0535
+     - 1.1899
      - us
      - ff_hot_high
-     - met on the schematic
+     - met
    * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
      - at least 45
-     - 82.975
+     - 83.087
      - deg
      - ff_hot_high
      - met
    * - lowest phase margin of the vpre follower and boost loop while the boost carries 0.5 to 5 mA of precharge
      - at least 45
-     - 72.183
+     - 72.878
      - deg
      - ff_hot_high
      - met
    * - largest vcm shift at a comparator decision during the search
      - at most 1
-     - 0.5637
+     - 0.561
      - mV
      - ff_hot_high
-     - met on the schematic (stretch)
+     - met (stretch)
    * - largest droop of vpre while it precharges the transducer
      - no limit
-     - 271.48
+     - 267.87
      - mV
      - ff_hot_high
-     - measured on the schematic (stretch)
+     - measured (stretch)
    * - charge into Cf when s2 closes
      - no limit
-     - 0.16305
+     - -0.14847
      - pC
      - ff_hot_high
-     - measured on the schematic (stretch)
+     - measured (stretch)
 
 Fast and hot at low supply, passives low (ff, 1.71 V, 4.5 V, 85 C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1081,232 +1081,232 @@ Fast and hot at low supply, passives low (ff, 1.71 V, 4.5 V, 85 C)
      - Status
    * - transimpedance at 1 MHz from xdcr current to vout
      - at least 71, at most 77
-     - 72.794
+     - 72.796
      - dBohm
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - -3 dB bandwidth with the 17.5 pF source
      - at least 10
-     - 19.696
+     - 20.727
      - MHz
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - -3 dB bandwidth, stretch goal
      - at least 14
-     - 19.696
+     - 20.727
      - MHz
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic (stretch)
+     - met (stretch)
    * - closed-loop peaking above the 1 MHz transimpedance
      - at most 1
-     - 0.46004
+     - 0.51054
      - dB
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - TIA loop phase margin with the transducer and switch at its input
      - at least 55
-     - 62.658
+     - 62.88
      - deg
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - input-referred current noise at 8 MHz, from .noise
      - at most 12
-     - 8.0547
+     - 7.6786
      - pA/rtHz
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - input-referred current noise at 8 MHz, stretch goal
      - at most 8
-     - 8.0547
+     - 7.6786
      - pA/rtHz
      - ff_hot vdd=1.71 vdd5=4.5
-     - missed on the schematic (stretch)
+     - met (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.054055
+     - 0.023201
      - mV
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.25391
+     - 0.25401
      - V
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.69858
+     - 0.68521
      - V
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - clock cycles from reset release to cal_done
      - at most 80
      - 43
      - cycles
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
-     - 0.431
+     - 0.0308
      - mV
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - TIA loop phase margin with the switch open, as in transmit and calibration
      - at least 45
-     - 73.804
+     - 73.889
      - deg
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
      - at most 12
-     - 8.0547
+     - 7.6786
      - pA/rtHz
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
      - at least 55
-     - 62.658
+     - 62.88
      - deg
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
      - at least 45
-     - 73.804
+     - 73.889
      - deg
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - rx_gate rise to g_s1 at half of vdd5, hold low
      - at most 5
-     - 1.6071
+     - 2.1922
      - ns
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - rx_gate rise to g_s1 at half of vdd5, hold high
      - at most 5
-     - 2.5169
+     - 3.41
      - ns
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold low
      - at least 8, at most 15
-     - 10.113
+     - 10.949
      - ns
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - g_s1 fall to g_s2 fall, hold low
      - at least 8, at most 15
-     - 9.7896
+     - 10.032
      - ns
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold high
      - at least 8, at most 15
-     - 9.5229
+     - 10.03
      - ns
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold low, ff at -20 C
      - at least 8, at most 15
-     - 9.1558
+     - 10.348
      - ns
      - ff_hot temp=-20 vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - g_s1 fall to g_s2 fall, hold low, ff at -20 C
      - at least 8, at most 15
-     - 8.4726
+     - 9.2553
      - ns
      - ff_hot temp=-20 vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold high, ff at -20 C
      - at least 8, at most 15
-     - 9.2412
+     - 9.6456
      - ns
      - ff_hot temp=-20 vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - sh open before s2 closes, hold low
      - at least 0.5
-     - 2.0407
+     - 2.8044
      - ns
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - s2 open before sh closes, hold low
      - at least 0.5
-     - 1.98
+     - 2.8431
      - ns
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - sh open before s2 closes, hold high
      - at least 0.5
-     - 2.0275
+     - 2.7618
      - ns
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - vdd5 charge for one transition, the larger of rise and fall
      - at most 10
-     - 2.6359
+     - 3.3025
      - pC
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - settled vdd5 current with hold low, the larger of the two states
      - at most 0.1
-     - 0.0035418
+     - 0.0038898
      - uA
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - retention of the stored state with hold low, at least twice the 10 ms idle time of the logic
      - at least 20
-     - 9988.1
+     - 9986.4
      - ms
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 0.00090034
+     - 0.001379
      - mV
      - ff_hot idle=1 vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.6027
+     - 0.59025
      - V
      - ff_hot idle=1 vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.53943
+     - 0.53886
      - V
      - ff_hot idle=1 vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
      - at least 45
-     - 80.982
+     - 81.196
      - deg
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - lowest phase margin of the vpre follower and boost loop while the boost carries 0.5 to 5 mA of precharge
      - at least 45
-     - 64.774
+     - 65.852
      - deg
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - largest vcm shift at a comparator decision during the search
      - at most 1
-     - 0.5813
+     - 0.6051
      - mV
      - ff_hot vdd=1.71 vdd5=4.5
-     - met on the schematic (stretch)
+     - met (stretch)
    * - largest droop of vpre while it precharges the transducer
      - no limit
-     - 239.93
+     - 244.94
      - mV
      - ff_hot vdd=1.71 vdd5=4.5
-     - measured on the schematic (stretch)
+     - measured (stretch)
    * - charge into Cf when s2 closes
      - no limit
-     - 0.91301
+     - 0.77089
      - pC
      - ff_hot vdd=1.71 vdd5=4.5
-     - measured on the schematic (stretch)
+     - measured (stretch)
 
 The trim DAC alone, fast and hot at low supply (ff, 1.71 V, 85 C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1327,25 +1327,25 @@ The trim DAC alone, fast and hot at low supply (ff, 1.71 V, 85 C)
      - 1
      - flag
      - ff_hot vdd=1.71
-     - met on the schematic
+     - met
    * - capacitance that the trim DAC adds at tia_in
      - at most 300
-     - 15.559
+     - 35.218
      - fF
      - ff_hot vdd=1.71
-     - met on the schematic
+     - met
    * - change of the vcm load current over all codes
      - at most 1
      - 0
      - nA
      - ff_hot vdd=1.71
-     - met on the schematic
+     - met
    * - from vdd at 90% until codes 0 and 63 are within one LSB of their final current
      - at most 2
-     - 0.94368
+     - 1.0534
      - us
      - ff_hot vdd=1.71
-     - met on the schematic
+     - met
 
 The switch alone, fast and hot at low supply (ff, 4.5 V, 85 C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1390,100 +1390,100 @@ Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
      - Status
    * - transimpedance at 1 MHz from xdcr current to vout
      - at least 71, at most 77
-     - 72.47
+     - 72.471
      - dBohm
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - -3 dB bandwidth with the 17.5 pF source
      - at least 10
-     - 23.267
+     - 24.774
      - MHz
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - -3 dB bandwidth, stretch goal
      - at least 14
-     - 23.267
+     - 24.774
      - MHz
      - ff_hot temp=-20.0
-     - met on the schematic (stretch)
+     - met (stretch)
    * - closed-loop peaking above the 1 MHz transimpedance
      - at most 1
-     - 0.207
+     - 0.20825
      - dB
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - TIA loop phase margin with the transducer and switch at its input
      - at least 55
-     - 64.884
+     - 65.98
      - deg
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - input-referred current noise at 8 MHz, from .noise
      - at most 12
-     - 5.9968
+     - 5.6493
      - pA/rtHz
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - input-referred current noise at 8 MHz, stretch goal
      - at most 8
-     - 5.9968
+     - 5.6493
      - pA/rtHz
      - ff_hot temp=-20.0
-     - met on the schematic (stretch)
+     - met (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.058206
+     - 0.045581
      - mV
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.19895
+     - 0.1916
      - V
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.85022
+     - 0.8291
      - V
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - clock cycles from reset release to cal_done
      - at most 80
      - 43
      - cycles
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
-     - 0.1401
+     - 0.1179
      - mV
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - TIA loop phase margin with the switch open, as in transmit and calibration
      - at least 45
-     - 74.067
+     - 71.743
      - deg
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
      - at most 12
-     - 6.0826
+     - 5.7227
      - pA/rtHz
      - ff_hot temp=-20.0 vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
      - at least 55
-     - 64.657
+     - 65.712
      - deg
      - ff_hot temp=-20.0 vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
      - at least 45
-     - 74.35
+     - 72.359
      - deg
      - ff_hot temp=-20.0 vdd=1.71 vdd5=4.5
-     - met on the schematic
+     - met
    * - Ron(s1) + Ron(s2) with the corner's vdd5 on the gates, channel at 0.6 V
      - at most 100
      - 46.063
@@ -1498,160 +1498,160 @@ Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
      - met
    * - rx_gate rise to g_s1 at half of vdd5, hold low
      - at most 5
-     - 1.2397
+     - 1.6474
      - ns
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - rx_gate rise to g_s1 at half of vdd5, hold high
      - at most 5
-     - 1.8556
+     - 2.5036
      - ns
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold low
      - at least 8, at most 15
-     - 9.4396
+     - 9.6499
      - ns
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - g_s1 fall to g_s2 fall, hold low
      - at least 8, at most 15
-     - 9.3513
+     - 9.1663
      - ns
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold high
      - at least 8, at most 15
-     - 8.9197
+     - 9.1901
      - ns
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold low, ff at -20 C
      - at least 8, at most 15
-     - 9.4396
+     - 9.6499
      - ns
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - g_s1 fall to g_s2 fall, hold low, ff at -20 C
      - at least 8, at most 15
-     - 9.3513
+     - 9.1663
      - ns
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - g_s1 rise to g_s2 rise, hold high, ff at -20 C
      - at least 8, at most 15
-     - 8.9197
+     - 9.1901
      - ns
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - sh open before s2 closes, hold low
      - at least 0.5
-     - 1.3627
+     - 1.6999
      - ns
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - s2 open before sh closes, hold low
      - at least 0.5
-     - 1.17
+     - 1.642
      - ns
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - sh open before s2 closes, hold high
      - at least 0.5
-     - 1.3197
+     - 1.6818
      - ns
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - vdd5 charge for one transition, the larger of rise and fall
      - at most 10
-     - 3.3736
+     - 4.0586
      - pC
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - settled vdd5 current with hold low, the larger of the two states
      - at most 0.1
-     - 0.00032038
+     - 0.00036237
      - uA
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - retention of the stored state with hold low, at least twice the 10 ms idle time of the logic
      - at least 20
-     - 1427.1
+     - 9990
      - ms
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 6.7294e-05
+     - 9.1165e-05
      - mV
      - ff_hot idle=1 temp=-20.0
-     - met on the schematic
+     - met
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.66336
+     - 0.6598
      - V
      - ff_hot idle=1 temp=-20.0
-     - met on the schematic
+     - met
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.62169
+     - 0.62257
      - V
      - ff_hot idle=1 temp=-20.0
-     - met on the schematic
+     - met
    * - every code step of the trim DAC is positive
      - at least 1
      - 1
      - flag
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - capacitance that the trim DAC adds at tia_in
      - at most 300
-     - 14.295
+     - 33.425
      - fF
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - change of the vcm load current over all codes
      - at most 1
      - 0
      - nA
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - from vdd at 90% until codes 0 and 63 are within one LSB of their final current
      - at most 2
-     - 1.0377
+     - 1.1384
      - us
      - ff_hot temp=-20.0
-     - met on the schematic
+     - met
    * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
      - at least 45
-     - 78.55
+     - 78.825
      - deg
      - ff_hot temp=-20.0
      - met
    * - lowest phase margin of the vpre follower and boost loop while the boost carries 0.5 to 5 mA of precharge
      - at least 45
-     - 66.888
+     - 67.794
      - deg
      - ff_hot temp=-20.0
      - met
    * - largest vcm shift at a comparator decision during the search
      - at most 1
-     - 0.5172
+     - 0.5391
      - mV
      - ff_hot temp=-20.0
-     - met on the schematic (stretch)
+     - met (stretch)
    * - largest droop of vpre while it precharges the transducer
      - no limit
-     - 241.89
+     - 257.45
      - mV
      - ff_hot temp=-20.0
-     - measured on the schematic (stretch)
+     - measured (stretch)
    * - charge into Cf when s2 closes
      - no limit
-     - 0.61116
+     - 0.59286
      - pC
      - ff_hot temp=-20.0
-     - measured on the schematic (stretch)
+     - measured (stretch)
 
 .. end crossings
 
@@ -1846,6 +1846,10 @@ the drawn core with, so the same patch is now aimed at the lvs check of
      - the lower row of via1 takes the parity of the upper row, which joins
        xdcr, tia_in and vpre to mid
      - lvs of trsw
+   * - bias_vcm_tap_slipped (layout)
+     - the vcm tap is taken from the top link after the eighth divider
+       segment rather than the sixth, which puts vcm near a ninth of vdd
+     - lvs of bias (``signoff/bias.toml``)
    * - tia_in_wire_load_pf (schematic)
      - the wire load at tia_in in ``spice/cicrx.spice`` typed in picofarads
        (50 pF) instead of femtofarads. The block testbenches that feed the

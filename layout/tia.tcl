@@ -48,8 +48,8 @@ select clear
 centre rpb 38.5 35.0
 
 # capacitors: cf and cc in a row with bottom plates at y = 9, the pbias filter beside the tail
-cap cf1 -4.57 19.95 21.5 1
-cap cf2 21.07 19.95 21.5 0
+cap cf1 -4.645 20.025 21.65 1
+cap cf2 21.145 20.025 21.65 0
 cap cc 48.24 20.7 23 0
 cap cpb 83.6 9.5 22.3 0 2
 

@@ -45,11 +45,12 @@ xrz d2 cz vss sky130_fd_pr__res_high_po_1p41 l=3.97
 xcc cz out sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 * feedback, rf 5.0 kohm in four segments of 1.25 kohm
-* cf in two units of 21.5 um, 63 degrees at ff_hot and 14.6 MHz at ss_hot once extracted
+* cf in two units of 21.65 um, 63 degrees at ff_hot, 14.4 MHz at ss_hot and under 0.5 dB of
+* peaking at ff with 1.71 V once extracted
 xrf1 in f1 vss sky130_fd_pr__res_high_po_1p41 l=4.22
 xrf2 f1 f2 vss sky130_fd_pr__res_high_po_1p41 l=4.22
 xrf3 f2 f3 vss sky130_fd_pr__res_high_po_1p41 l=4.22
 xrf4 f3 fb vss sky130_fd_pr__res_high_po_1p41 l=4.22
-xcf1 in fb sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-xcf2 in fb sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xcf1 in fb sky130_fd_pr__cap_mim_m3_1 w=21.65 l=21.65
+xcf2 in fb sky130_fd_pr__cap_mim_m3_1 w=21.65 l=21.65
 .ends tia
