@@ -209,65 +209,65 @@ analysis.
      - extracted
    * - -3 dB bandwidth
      - C0 17.5 pF, 1 pF load
-     - 14.57
-     - 18.93
-     - 22.44
+     - 14.41
+     - 18.74
+     - 22.28
      - MHz
      - >= 10
      - extracted
    * - Peaking
      - C0 17.5 pF, 1 pF load
      - 0
-     - 0.0438
-     - 0.4464
+     - 0.03021
+     - 0.4104
      - dB
      - <= 1
      - extracted
    * - Loop phase margin, switch closed
      - ..
-     - 62.95
-     - 70.66
-     - 78.57
+     - 63.36
+     - 71.08
+     - 78.96
      - deg
      - >= 55
      - extracted
    * - Loop phase margin, switch open
      - ..
-     - 67.32
-     - 74.49
-     - 76
+     - 67.29
+     - 74.43
+     - 75.94
      - deg
      - >= 45
      - extracted
    * - Input current noise at 8 MHz
      - estimate from .noise
-     - 5.313
-     - 6.193
-     - 7.402
+     - 5.319
+     - 6.199
+     - 7.409
      - pA/rtHz
      - <= 12
      - extracted
    * - Output error 300 ns after the burst
      - two 8 MHz cycles, 0 to 5 V
-     - 0.02935
-     - 0.1541
-     - 0.6147
+     - 0.0315
+     - 0.1648
+     - 0.6544
      - mV
      - <= 10
      - extracted
    * - Lowest tia_in during a frame
      - ..
-     - 0.2209
-     - 0.2419
-     - 0.3007
+     - 0.2224
+     - 0.2434
+     - 0.3018
      - V
      - >= -0.3
      - extracted
    * - Highest tia_in during a frame
      - ..
-     - 0.699
-     - 0.7732
-     - 0.7852
+     - 0.6984
+     - 0.7725
+     - 0.785
      - V
      - <= 1.98
      - extracted
@@ -283,7 +283,7 @@ analysis.
      - nominal devices
      - 0.0191
      - 0.0191
-     - 0.4111
+     - 0.5018
      - mV
      - <= 10
      - extracted
@@ -337,17 +337,17 @@ analysis.
      - extracted
    * - Model bandwidth error
      - against the ac testbench
-     - 0.05185
-     - 0.5883
-     - 5.058
+     - 0.03922
+     - 0.4804
+     - 4.965
      - %
      - <= 10
      - model, from blocks: extracted
    * - Model boundary error
      - fat 2 to 20 mm
-     - 0.00875
-     - 0.009953
-     - 0.01146
+     - 0.008765
+     - 0.00997
+     - 0.01147
      - mm
      - <= 0.2
      - model, from blocks: extracted
@@ -410,7 +410,7 @@ The curves are drawn by ``scripts/plot_datasheet.py`` (``make
 datasheet-plots``) from the records of the same sign-off run, the model's
 echo records included, except the calibration residual over mismatch, which
 comes from ``make mismatch``. The model's residual over 1000 offset draws
-comes from ``make model-records``.
+comes from ``make model-records``, last run before every leaf was drawn.
 
 .. image:: datasheet_tz.png
 

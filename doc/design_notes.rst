@@ -91,12 +91,13 @@ Stretch rows missed at ss_hot and at low supply
    degrees and the peaking over 0.5 dB. The tail was widened from 40 to 50
    pbias units (ten fingers), which lifts the loop's crossing and lowers
    the input pair's noise, and each Cf unit was brought from 22.36 to
-   21.5 um. ``signoff sim`` runs with the core extracted and the other
-   leaves schematic then gave 14.6 MHz at ss_hot (ac), 14.3 MHz at ff with
-   the passives high (ac), 62.9 degrees and 0.44 dB at ff_hot (loop, ac),
-   63.8 degrees at ss_hot_low (loop) and 7.7 pA/rtHz at ff with 1.71 V
-   (noise). The systematic offset at ff_hot moved from -0.9 to -5.7 mV,
-   well inside the trim range.
+   21.5 um. With every leaf extracted the crossing run at ff with 1.71 V
+   then gave 0.51 dB of peaking, so the units went back up to 21.65 um. The
+   sign-off run gives 14.4 MHz at ss_hot, 63.4 degrees and 0.41 dB at
+   ff_hot, 64.2 degrees at ss_hot_low and 7.7 pA/rtHz at ff with 1.71 V,
+   and the crossing runs 14.1 MHz at ff with the passives high and 0.48 dB
+   at ff with 1.71 V. The systematic offset at ff_hot moved from -0.9 to
+   -5.7 mV (ac testbench), well inside the trim range.
 
 Bias and vcm
 ------------

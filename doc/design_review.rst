@@ -222,7 +222,7 @@ README's results table records, with tia and trsw extracted.
        extracted the rate rose to 0.47, the trim DAC's 257 devices the
        largest share, and the long transients now cap their steps at 2 ns,
        which brings it to 0.22 with no figure moved by more than 0.1 %.
-       ``signoff run signoff/cicrx.toml`` then takes 140 CPU-minutes.
+       ``signoff run signoff/cicrx.toml`` then takes 111 CPU-minutes.
      - CPU budget in the verification document; ``.ci/run`` prints the wall
        time and the CPU time of each sign-off run
    * - D3
@@ -232,8 +232,8 @@ README's results table records, with tia and trsw extracted.
      - Cf of 2.0 pF kept 62.3 degrees at ff_hot and 62.8 at ss_hot_low,
        extracted, and missed the 14 MHz stretch at ss_hot (13.7 MHz),
        because Magic extracts about 45 fF across each MIM unit besides the
-       device. A 50-unit tail and Cf units of 21.5 um now give 62.95 degrees
-       at ff_hot, 63.8 at ss_hot_low and 14.6 MHz at ss_hot with every leaf
+       device. A 50-unit tail and Cf units of 21.65 um now give 63.4 degrees
+       at ff_hot, 64.2 at ss_hot_low and 14.4 MHz at ss_hot with every leaf
        extracted.
      - phase_margin and peaking rows at every corner, extracted, with
        ss_hot_low kept as a corner

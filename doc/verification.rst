@@ -203,11 +203,11 @@ wrote for startup at tt in supply order 0, with every leaf extracted.
 ``.ci/run`` prints the wall time and the CPU time (user and system, with
 every process that the run started) of each ``signoff run``, the CPU time of
 all of them together and the wall time of the whole run. The sign-off run
-that the README's results table comes from took, with eight cores, 1299 s
-of wall time and 140 CPU-minutes for ``signoff/cicrx.toml`` (the model
+that the README's results table comes from took, with eight cores, 1127 s
+of wall time and 111 CPU-minutes for ``signoff/cicrx.toml`` (the model
 testbench, the OpenROAD flow of the logic and the planted faults included)
 and 11 to 35 s for each drawn leaf's own configuration. At that CPU time a
-machine with two cores needs about 70 minutes for the channel's
+machine with two cores needs about 56 minutes for the channel's
 configuration.
 
 Crossings
@@ -222,8 +222,7 @@ includes the channel's configuration. Fast and hot at low supply and fast and
 cold are ff_hot with its supply or temperature changed. The switch and DAC
 testbenches have only one of the two supplies, so each takes its low supply
 in a run of its own. Each table gives, for every row, the worst value over
-that run and whether it was met, as signoff wrote it. signoff says "on the
-schematic" whenever any block of a run is a schematic; tia and trsw are
+that run and whether it was met, as signoff wrote it. Every leaf is
 extracted in every one of these runs.
 
 .. begin crossings
@@ -244,61 +243,61 @@ Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
      - Status
    * - transimpedance at 1 MHz from xdcr current to vout
      - at least 71, at most 77
-     - 72.344
+     - 72.343
      - dBohm
      - ss_cold_low
      - met
    * - -3 dB bandwidth with the 17.5 pF source
      - at least 10
-     - 25.193
+     - 24.977
      - MHz
      - ss_cold_low
      - met
    * - -3 dB bandwidth, stretch goal
      - at least 14
-     - 25.193
+     - 24.977
      - MHz
      - ss_cold_low
      - met (stretch)
    * - closed-loop peaking above the 1 MHz transimpedance
      - at most 1
-     - 0.21914
+     - 0.18962
      - dB
      - ss_cold_low
      - met
    * - TIA loop phase margin with the transducer and switch at its input
      - at least 55
-     - 65.869
+     - 66.295
      - deg
      - ss_cold_low
      - met
    * - input-referred current noise at 8 MHz, from .noise
      - at most 12
-     - 5.4537
+     - 5.4586
      - pA/rtHz
      - ss_cold_low
      - met
    * - input-referred current noise at 8 MHz, stretch goal
      - at most 8
-     - 5.4537
+     - 5.4586
      - pA/rtHz
      - ss_cold_low
      - met (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.01946
+     - 0.02036
      - mV
      - ss_cold_low
      - met
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.25259
+     - 0.25403
      - V
      - ss_cold_low
      - met
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.79181
+     - 0.79138
      - V
      - ss_cold_low
      - met
@@ -310,31 +309,31 @@ Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
      - met
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
-     - 0.1431
+     - 0.143
      - mV
      - ss_cold_low
      - met
    * - TIA loop phase margin with the switch open, as in transmit and calibration
      - at least 45
-     - 68.382
+     - 68.341
      - deg
      - ss_cold_low
      - met
    * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
      - at most 12
-     - 5.4537
+     - 5.4586
      - pA/rtHz
      - ss_cold_low vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
      - at least 55
-     - 65.869
+     - 66.295
      - deg
      - ss_cold_low vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
      - at least 45
-     - 68.382
+     - 68.341
      - deg
      - ss_cold_low vdd=1.71 vdd5=4.5
      - met
@@ -436,19 +435,19 @@ Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
      - met
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 0.0011451
+     - 0.0011374
      - mV
      - ss_cold_low idle=1
      - met
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.60503
+     - 0.60487
      - V
      - ss_cold_low idle=1
      - met
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.5373
+     - 0.53733
      - V
      - ss_cold_low idle=1
      - met
@@ -490,7 +489,7 @@ Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
      - met
    * - largest vcm shift at a comparator decision during the search
      - at most 1
-     - 0.3302
+     - 0.3286
      - mV
      - ss_cold_low
      - met (stretch)
@@ -502,7 +501,7 @@ Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
      - measured (stretch)
    * - charge into Cf when s2 closes
      - no limit
-     - 0.98919
+     - 0.98931
      - pC
      - ss_cold_low
      - measured (stretch)
@@ -529,55 +528,55 @@ Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
      - met
    * - -3 dB bandwidth with the 17.5 pF source
      - at least 10
-     - 22.442
+     - 22.279
      - MHz
      - ss_hot_low
      - met
    * - -3 dB bandwidth, stretch goal
      - at least 14
-     - 22.442
+     - 22.279
      - MHz
      - ss_hot_low
      - met (stretch)
    * - closed-loop peaking above the 1 MHz transimpedance
      - at most 1
-     - 0.4067
+     - 0.37158
      - dB
      - ss_hot_low
      - met
    * - TIA loop phase margin with the transducer and switch at its input
      - at least 55
-     - 63.803
+     - 64.219
      - deg
      - ss_hot_low
      - met
    * - input-referred current noise at 8 MHz, from .noise
      - at most 12
-     - 7.1296
+     - 7.1363
      - pA/rtHz
      - ss_hot_low
      - met
    * - input-referred current noise at 8 MHz, stretch goal
      - at most 8
-     - 7.1296
+     - 7.1363
      - pA/rtHz
      - ss_hot_low
      - met (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.042868
+     - 0.044223
      - mV
      - ss_hot_low
      - met
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.27086
+     - 0.27213
      - V
      - ss_hot_low
      - met
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.7461
+     - 0.74633
      - V
      - ss_hot_low
      - met
@@ -589,31 +588,31 @@ Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
      - met
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
-     - 0.1148
+     - 0.3304
      - mV
      - ss_hot_low
      - met
    * - TIA loop phase margin with the switch open, as in transmit and calibration
      - at least 45
-     - 67.317
+     - 67.291
      - deg
      - ss_hot_low
      - met
    * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
      - at most 12
-     - 7.1296
+     - 7.1363
      - pA/rtHz
      - ss_hot_low vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
      - at least 55
-     - 63.803
+     - 64.219
      - deg
      - ss_hot_low vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
      - at least 45
-     - 67.317
+     - 67.291
      - deg
      - ss_hot_low vdd=1.71 vdd5=4.5
      - met
@@ -715,19 +714,19 @@ Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
      - met
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 0.00081885
+     - 0.00081929
      - mV
      - ss_hot_low idle=1
      - met
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.59223
+     - 0.59209
      - V
      - ss_hot_low idle=1
      - met
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.52392
+     - 0.52396
      - V
      - ss_hot_low idle=1
      - met
@@ -769,7 +768,7 @@ Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
      - met
    * - largest vcm shift at a comparator decision during the search
      - at most 1
-     - 0.5521
+     - 0.551
      - mV
      - ss_hot_low
      - met (stretch)
@@ -781,7 +780,7 @@ Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
      - measured (stretch)
    * - charge into Cf when s2 closes
      - no limit
-     - 1.1419
+     - 1.1423
      - pC
      - ss_hot_low
      - measured (stretch)
@@ -802,61 +801,61 @@ Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
      - Status
    * - transimpedance at 1 MHz from xdcr current to vout
      - at least 71, at most 77
-     - 75.297
+     - 75.296
      - dBohm
      - ff_hot_high
      - met
    * - -3 dB bandwidth with the 17.5 pF source
      - at least 10
-     - 14.254
+     - 14.1
      - MHz
      - ff_hot_high
      - met
    * - -3 dB bandwidth, stretch goal
      - at least 14
-     - 14.254
+     - 14.1
      - MHz
      - ff_hot_high
      - met (stretch)
    * - closed-loop peaking above the 1 MHz transimpedance
      - at most 1
-     - 0.00023652
+     - 0
      - dB
      - ff_hot_high
      - met
    * - TIA loop phase margin with the transducer and switch at its input
      - at least 55
-     - 74.452
+     - 74.861
      - deg
      - ff_hot_high
      - met
    * - input-referred current noise at 8 MHz, from .noise
      - at most 12
-     - 7.2492
+     - 7.258
      - pA/rtHz
      - ff_hot_high
      - met
    * - input-referred current noise at 8 MHz, stretch goal
      - at most 8
-     - 7.2492
+     - 7.258
      - pA/rtHz
      - ff_hot_high
      - met (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.93012
+     - 0.98917
      - mV
      - ff_hot_high
      - met
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.24363
+     - 0.24492
      - V
      - ff_hot_high
      - met
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.74142
+     - 0.74173
      - V
      - ff_hot_high
      - met
@@ -868,31 +867,31 @@ Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
      - met
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
-     - 0.3929
+     - 0.3928
      - mV
      - ff_hot_high
      - met
    * - TIA loop phase margin with the switch open, as in transmit and calibration
      - at least 45
-     - 79.983
+     - 79.918
      - deg
      - ff_hot_high
      - met
    * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
      - at most 12
-     - 7.5292
+     - 7.5384
      - pA/rtHz
      - ff_hot_high vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
      - at least 55
-     - 73.662
+     - 74.074
      - deg
      - ff_hot_high vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
      - at least 45
-     - 84.086
+     - 84.026
      - deg
      - ff_hot_high vdd=1.71 vdd5=4.5
      - met
@@ -994,19 +993,19 @@ Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
      - met
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 0.0028954
+     - 0.0028893
      - mV
      - ff_hot_high idle=1
      - met
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.68741
+     - 0.68726
      - V
      - ff_hot_high idle=1
      - met
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.61925
+     - 0.61932
      - V
      - ff_hot_high idle=1
      - met
@@ -1048,7 +1047,7 @@ Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
      - met
    * - largest vcm shift at a comparator decision during the search
      - at most 1
-     - 0.561
+     - 0.5657
      - mV
      - ff_hot_high
      - met (stretch)
@@ -1087,55 +1086,55 @@ Fast and hot at low supply, passives low (ff, 1.71 V, 4.5 V, 85 C)
      - met
    * - -3 dB bandwidth with the 17.5 pF source
      - at least 10
-     - 20.727
+     - 20.588
      - MHz
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - -3 dB bandwidth, stretch goal
      - at least 14
-     - 20.727
+     - 20.588
      - MHz
      - ff_hot vdd=1.71 vdd5=4.5
      - met (stretch)
    * - closed-loop peaking above the 1 MHz transimpedance
      - at most 1
-     - 0.51054
+     - 0.47513
      - dB
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin with the transducer and switch at its input
      - at least 55
-     - 62.88
+     - 63.28
      - deg
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - input-referred current noise at 8 MHz, from .noise
      - at most 12
-     - 7.6786
+     - 7.6859
      - pA/rtHz
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - input-referred current noise at 8 MHz, stretch goal
      - at most 8
-     - 7.6786
+     - 7.6859
      - pA/rtHz
      - ff_hot vdd=1.71 vdd5=4.5
      - met (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.023201
+     - 0.024801
      - mV
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.25401
+     - 0.25522
      - V
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.68521
+     - 0.68486
      - V
      - ff_hot vdd=1.71 vdd5=4.5
      - met
@@ -1153,25 +1152,25 @@ Fast and hot at low supply, passives low (ff, 1.71 V, 4.5 V, 85 C)
      - met
    * - TIA loop phase margin with the switch open, as in transmit and calibration
      - at least 45
-     - 73.889
+     - 73.87
      - deg
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
      - at most 12
-     - 7.6786
+     - 7.6859
      - pA/rtHz
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
      - at least 55
-     - 62.88
+     - 63.28
      - deg
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
      - at least 45
-     - 73.889
+     - 73.87
      - deg
      - ff_hot vdd=1.71 vdd5=4.5
      - met
@@ -1261,19 +1260,19 @@ Fast and hot at low supply, passives low (ff, 1.71 V, 4.5 V, 85 C)
      - met
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 0.001379
+     - 0.0013784
      - mV
      - ff_hot idle=1 vdd=1.71 vdd5=4.5
      - met
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.59025
+     - 0.59016
      - V
      - ff_hot idle=1 vdd=1.71 vdd5=4.5
      - met
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.53886
+     - 0.53888
      - V
      - ff_hot idle=1 vdd=1.71 vdd5=4.5
      - met
@@ -1291,7 +1290,7 @@ Fast and hot at low supply, passives low (ff, 1.71 V, 4.5 V, 85 C)
      - met
    * - largest vcm shift at a comparator decision during the search
      - at most 1
-     - 0.6051
+     - 0.5968
      - mV
      - ff_hot vdd=1.71 vdd5=4.5
      - met (stretch)
@@ -1303,7 +1302,7 @@ Fast and hot at low supply, passives low (ff, 1.71 V, 4.5 V, 85 C)
      - measured (stretch)
    * - charge into Cf when s2 closes
      - no limit
-     - 0.77089
+     - 0.77086
      - pC
      - ff_hot vdd=1.71 vdd5=4.5
      - measured (stretch)
@@ -1390,61 +1389,61 @@ Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
      - Status
    * - transimpedance at 1 MHz from xdcr current to vout
      - at least 71, at most 77
-     - 72.471
+     - 72.47
      - dBohm
      - ff_hot temp=-20.0
      - met
    * - -3 dB bandwidth with the 17.5 pF source
      - at least 10
-     - 24.774
+     - 24.561
      - MHz
      - ff_hot temp=-20.0
      - met
    * - -3 dB bandwidth, stretch goal
      - at least 14
-     - 24.774
+     - 24.561
      - MHz
      - ff_hot temp=-20.0
      - met (stretch)
    * - closed-loop peaking above the 1 MHz transimpedance
      - at most 1
-     - 0.20825
+     - 0.17938
      - dB
      - ff_hot temp=-20.0
      - met
    * - TIA loop phase margin with the transducer and switch at its input
      - at least 55
-     - 65.98
+     - 66.407
      - deg
      - ff_hot temp=-20.0
      - met
    * - input-referred current noise at 8 MHz, from .noise
      - at most 12
-     - 5.6493
+     - 5.6544
      - pA/rtHz
      - ff_hot temp=-20.0
      - met
    * - input-referred current noise at 8 MHz, stretch goal
      - at most 8
-     - 5.6493
+     - 5.6544
      - pA/rtHz
      - ff_hot temp=-20.0
      - met (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.045581
+     - 0.0467
      - mV
      - ff_hot temp=-20.0
      - met
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.1916
+     - 0.19345
      - V
      - ff_hot temp=-20.0
      - met
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.8291
+     - 0.82957
      - V
      - ff_hot temp=-20.0
      - met
@@ -1462,25 +1461,25 @@ Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
      - met
    * - TIA loop phase margin with the switch open, as in transmit and calibration
      - at least 45
-     - 71.743
+     - 71.699
      - deg
      - ff_hot temp=-20.0
      - met
    * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
      - at most 12
-     - 5.7227
+     - 5.7279
      - pA/rtHz
      - ff_hot temp=-20.0 vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
      - at least 55
-     - 65.712
+     - 66.138
      - deg
      - ff_hot temp=-20.0 vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
      - at least 45
-     - 72.359
+     - 72.318
      - deg
      - ff_hot temp=-20.0 vdd=1.71 vdd5=4.5
      - met
@@ -1582,19 +1581,19 @@ Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
      - met
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 9.1165e-05
+     - 8.9981e-05
      - mV
      - ff_hot idle=1 temp=-20.0
      - met
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.6598
+     - 0.65975
      - V
      - ff_hot idle=1 temp=-20.0
      - met
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.62257
+     - 0.62255
      - V
      - ff_hot idle=1 temp=-20.0
      - met
@@ -1636,7 +1635,7 @@ Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
      - met
    * - largest vcm shift at a comparator decision during the search
      - at most 1
-     - 0.5391
+     - 0.5373
      - mV
      - ff_hot temp=-20.0
      - met (stretch)
@@ -1648,18 +1647,21 @@ Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
      - measured (stretch)
    * - charge into Cf when s2 closes
      - no limit
-     - 0.59286
+     - 0.59291
      - pC
      - ff_hot temp=-20.0
      - measured (stretch)
 
 .. end crossings
 
-Every binding row of the specification and every row of the project holds at
-each crossing in the tables above. The two stretch rows are missed at one
-crossing each, 13.4 MHz of bandwidth with the passives high at ff and 85 C,
-and 8.05 pA/rtHz of noise at ff with the low supply. Stretch rows gate
-nothing. An earlier run of the same targets found the shifter's td at 7.0 to
+Every binding row of the specification, every row of the project and both
+stretch rows hold at each crossing in the tables above. The bandwidth with
+the passives high at ff and 85 C is 14.1 MHz, the noise at ff with the low
+supply 7.69 pA/rtHz, the lowest phase margin 63.3 degrees and the highest
+peaking 0.48 dB, both at ff with the low supply. The previous run of these
+targets, with the core alone extracted, missed the bandwidth stretch with
+the passives high (13.4 MHz) and the noise stretch at low supply
+(8.05 pA/rtHz). An earlier run of the same targets found the shifter's td at 7.0 to
 7.5 ns at ff, -20 C, under its 8 ns. The delay chain was redesigned (design
 notes, td under 8 ns at ff, -20 C), and the case is kept as the rows
 shifter_td_cold, shifter_td_off_cold and shifter_td_hold_cold.
@@ -1692,39 +1694,43 @@ Calibration (20 samples) and comparator (30 samples) at ss_cold and ff_hot
      - 43
      - cycles
      - ss_cold
-     - met on the schematic
+     - met
    * - \|vout - vcm\| after calibration, comparator offset included, over 20 fixed-seed mismatch samples
      - at most 10
-     - 4.5975
+     - 5.0389
      - mV
-     - ff_hot sample 5
-     - met on the schematic
+     - ss_cold sample 1
+     - met
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
-     - 0.2291
+     - 0.5018
      - mV
      - ff_hot
-     - met on the schematic
+     - met
    * - sigma of the output offset before trim, reported
      - no limit
-     - 1.5754
+     - 1.8004
      - mV
      - ss_cold, sigma of 20 samples
-     - measured on the schematic (stretch)
+     - measured (stretch)
    * - StrongARM comparator input offset sigma
      - at most 3
-     - 2.0356
+     - 2.211
      - mV
      - ff_hot, sigma of 30 samples
-     - met on the schematic
+     - met
    * - largest vcm shift at a comparator decision during the search
      - at most 1
-     - 0.7557
+     - 0.7686
      - mV
      - ff_hot
-     - met on the schematic (stretch)
+     - met (stretch)
 
 .. end mismatch
+
+Both corners hold with every leaf extracted. The worst residual is 5.04 mV
+(ss_cold) against 10 mV, and the comparator's offset sigma is 2.21 mV
+(ff_hot) against 3 mV.
 
 Model
 -----
@@ -1745,6 +1751,9 @@ to 20 mm with seed 1.
 over 30 mismatch samples, draws 1000 offsets from the samples' spread, and
 renders the echo records for fat of 2, 10 and 20 mm. It writes
 ``doc/model_residuals.png`` and ``doc/model_records.png`` and the table below.
+It was last run with tia and trsw extracted and the other leaves as
+schematics, before the tail and Cf of the TIA changed, and has not been run
+again since every leaf was drawn.
 
 .. begin model
 

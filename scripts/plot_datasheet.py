@@ -14,10 +14,10 @@ from matplotlib.ticker import FuncFormatter
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import boundary, echo  # noqa: E402
+from results_table import drawn  # noqa: E402
 
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:orange", "ff_hot": "tab:red",
            "ss_hot_low": "tab:purple"}
-CORE = {"tia", "trsw"}
 FATS_MM = (2, 10, 20)
 BAND_HZ = (1e5, 1e9)
 NOISE_BAND_HZ = (1e5, 1e8)
@@ -153,16 +153,7 @@ def read_record(path):
 
 def netlist_note(folders):
     """What the transistor runs simulated, from the cell headers that signoff writes in cells.spice."""
-    notes = set()
-    for folder in folders:
-        text = need(Path(folder) / "cells.spice").read_text()
-        extracted = set(re.findall(r"^\* (\w+), extracted by Magic$", text, re.M))
-        if not extracted:
-            notes.add("schematic")
-        elif extracted == CORE:
-            notes.add("extracted core, other blocks schematic")
-        else:
-            notes.add(f"extracted {' and '.join(sorted(extracted))}, other blocks schematic")
+    notes = {drawn(need(Path(folder) / "cells.spice")) for folder in folders}
     if len(notes) != 1:
         raise InputError(f"the runs in {', '.join(map(str, folders))} differ in netlist: "
                          + "; ".join(sorted(notes)))

@@ -65,35 +65,35 @@ not met or not built yet are listed with their reasons in signoff/pending, which
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | ss_hot_low | Source |
 |---|---|---|---|---|---|---|---|---|
 | transimpedance | >= 71 and <= 77 | dBohm | 73.9 | 74.8 | 75.17 | 72.83 | 72.7 | extracted |
-| bandwidth | >= 10 | MHz | 18.93 | 15.72 | 14.57 | 21.9 | 22.44 | extracted |
-| bandwidth_stretch | >= 14 (stretch) | MHz | 18.93 | 15.72 | 14.57 | 21.9 | 22.44 | extracted |
-| peaking | <= 1 | dB | 0.0438 | 0 | 0 | 0.4464 | 0.4067 | extracted |
-| phase_margin | >= 55 | deg | 70.66 | 78.57 | 75.41 | 62.95 | 63.8 | extracted |
-| noise | <= 12 | pA/rtHz | 6.193 | 5.313 | 6.971 | 7.402 | 7.13 | extracted |
-| noise_stretch | <= 8 (stretch) | pA/rtHz | 6.193 | 5.313 | 6.971 | 7.402 | 7.13 | extracted |
-| recovery | <= 10 | mV | 0.1541 | 0.4748 | 0.6147 | 0.02935 | 0.04287 | extracted |
-| input_low | >= -0.3 | V | 0.2419 | 0.2759 | 0.3007 | 0.2209 | 0.2709 | extracted |
-| input_high | <= 1.98 | V | 0.7732 | 0.747 | 0.699 | 0.7852 | 0.7461 | extracted |
+| bandwidth | >= 10 | MHz | 18.74 | 15.52 | 14.41 | 21.74 | 22.28 | extracted |
+| bandwidth_stretch | >= 14 (stretch) | MHz | 18.74 | 15.52 | 14.41 | 21.74 | 22.28 | extracted |
+| peaking | <= 1 | dB | 0.03021 | 0 | 0 | 0.4104 | 0.3716 | extracted |
+| phase_margin | >= 55 | deg | 71.08 | 78.96 | 75.82 | 63.36 | 64.22 | extracted |
+| noise | <= 12 | pA/rtHz | 6.199 | 5.319 | 6.98 | 7.409 | 7.136 | extracted |
+| noise_stretch | <= 8 (stretch) | pA/rtHz | 6.199 | 5.319 | 6.98 | 7.409 | 7.136 | extracted |
+| recovery | <= 10 | mV | 0.1648 | 0.5076 | 0.6544 | 0.0315 | 0.04422 | extracted |
+| input_low | >= -0.3 | V | 0.2434 | 0.2772 | 0.3018 | 0.2224 | 0.2721 | extracted |
+| input_high | <= 1.98 | V | 0.7725 | 0.7466 | 0.6984 | 0.785 | 0.7463 | extracted |
 | cal_cycles | <= 80 | cycles | 43 | 43 | 43 | 43 | 43 | extracted |
-| cal_residual | <= 10 | mV | 5.129 (worst of 20 samples) |  |  |  |  | extracted |
-| cal_residual_corners | <= 10 | mV | 0.0191 | 0.4111 | 0.2149 | 0.0729 | 0.1148 | extracted |
-| offset_before_trim | reported | mV | 1.673 (sigma of 20 samples) |  |  |  |  | extracted |
+| cal_residual | <= 10 | mV | 5.061 (worst of 20 samples) |  |  |  |  | extracted |
+| cal_residual_corners | <= 10 | mV | 0.0191 | 0.4111 | 0.215 | 0.5018 | 0.3304 | extracted |
+| offset_before_trim | reported | mV | 1.765 (sigma of 20 samples) |  |  |  |  | extracted |
 | comparator_offset | <= 3 | mV | 1.958 (sigma of 30 samples) |  |  |  |  | extracted |
 | power | <= 6 | mW | 1.341 |  |  |  |  | extracted |
-| startup | <= 20 | us | 4.852 (supply_order=0), 0.0002397 (supply_order=1) | 4.852 (supply_order=0), 0.0003041 (supply_order=1) | 4.852 (supply_order=0), 0.0002072 (supply_order=1) | 4.855 (supply_order=0), 0.0002903 (supply_order=1) | 4.853 (supply_order=0), 0.0003075 (supply_order=1) | extracted |
-| function_typical | >= 71 and <= 77 | dBohm | 73.84 |  |  |  |  | extracted |
-| function | >= 69 and <= 78 | dBohm | 73.84 | 74.25 | 74.68 | 73.14 | 72.98 | extracted |
-| model_bandwidth | <= 10 | % | 0.5883 | 1.28 | 0.05185 | 5.058 | 3.629 | model, from blocks: extracted |
-| model_boundary | <= 0.2 | mm | 0.009953 | 0.00875 | 0.0111 | 0.01146 | 0.01126 | model, from blocks: extracted |
+| startup | <= 20 | us | 4.852 (supply_order=0), 0.0002427 (supply_order=1) | 4.852 (supply_order=0), 0.0002972 (supply_order=1) | 4.852 (supply_order=0), 0.000346 (supply_order=1) | 4.855 (supply_order=0), 0.0001699 (supply_order=1) | 4.853 (supply_order=0), 0.0002779 (supply_order=1) | extracted |
+| function_typical | >= 71 and <= 77 | dBohm | 73.81 |  |  |  |  | extracted |
+| function | >= 69 and <= 78 | dBohm | 73.81 | 74.21 | 74.63 | 73.12 | 72.96 | extracted |
+| model_bandwidth | <= 10 | % | 0.4804 | 1.349 | 0.03922 | 4.965 | 3.522 | model, from blocks: extracted |
+| model_boundary | <= 0.2 | mm | 0.00997 | 0.008765 | 0.01112 | 0.01147 | 0.01127 | model, from blocks: extracted |
 | logic_bench | <= 0 | count | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | <= 0 | count | 0 |  |  |  |  | RTL in Icarus |
 | logic_setup_slack | >= 0 | ns | 27.46 |  |  |  |  | routed logic, slow and fast Liberty |
 | logic_hold_slack | >= 0 | ns | 0.109 |  |  |  |  | routed logic, slow and fast Liberty |
 | logic_violations | <= 0 | count | 0 |  |  |  |  | routed logic, slow and fast Liberty |
-| phase_margin_open | >= 45 | deg | 74.49 | 68.13 | 76 | 72 | 67.32 | extracted |
-| noise_low_supply | <= 12 | pA/rtHz |  |  |  | 7.679 (vdd=1.71 vdd5=4.5) |  | extracted |
-| phase_margin_low_supply | >= 55 | deg |  |  |  | 62.88 (vdd=1.71 vdd5=4.5) |  | extracted |
-| phase_margin_open_low_supply | >= 45 | deg |  |  |  | 73.89 (vdd=1.71 vdd5=4.5) |  | extracted |
+| phase_margin_open | >= 45 | deg | 74.43 | 68.05 | 75.94 | 71.97 | 67.29 | extracted |
+| noise_low_supply | <= 12 | pA/rtHz |  |  |  | 7.686 (vdd=1.71 vdd5=4.5) |  | extracted |
+| phase_margin_low_supply | >= 55 | deg |  |  |  | 63.28 (vdd=1.71 vdd5=4.5) |  | extracted |
+| phase_margin_open_low_supply | >= 45 | deg |  |  |  | 73.87 (vdd=1.71 vdd5=4.5) |  | extracted |
 | switch_ron | <= 100 | ohm | 56.77 | 53.83 | 74.72 | 61.65 | 74.72 | extracted |
 | switch_capacitance | <= 500 | fF | 332.4 | 335.1 | 337.2 | 329 | 337.2 | extracted |
 | shifter_delay | <= 5 | ns | 2.061 | 2.299 | 2.684 | 1.93 | 2.683 | extracted |
@@ -110,29 +110,29 @@ not met or not built yet are listed with their reasons in signoff/pending, which
 | shifter_charge | <= 10 | pC | 3.687 | 3.015 | 3.195 | 4.303 | 3.195 | extracted |
 | shifter_static_current | <= 0.1 | uA | 0.0003224 | 0.0004882 | 0.0009554 | 0.00592 | 0.0008068 | extracted |
 | shifter_retention | >= 20 | ms | 2497 | 1249 | 9989 | 9986 | 908.1 | extracted |
-| recovery_after_idle | <= 10 | mV | 0.0001059 (idle=1) | 0.0002454 (idle=1) | 0.0001817 (idle=1) | 0.0003397 (idle=1) | 0.0008189 (idle=1) | extracted |
-| input_high_after_idle | <= 1.98 | V | 0.6346 (idle=1) | 0.5978 (idle=1) | 0.5984 (idle=1) | 0.6641 (idle=1) | 0.5922 (idle=1) | extracted |
-| input_low_after_idle | >= -0.3 | V | 0.5902 (idle=1) | 0.5563 (idle=1) | 0.5554 (idle=1) | 0.6123 (idle=1) | 0.5239 (idle=1) | extracted |
-| startup_gate_s1 | <= 0.4 | V | 0.07324 (supply_order=0), 0.08763 (supply_order=1) | 0.08415 (supply_order=0), 0.09829 (supply_order=1) | 0.07115 (supply_order=0), 0.08014 (supply_order=1) | 0.06043 (supply_order=0), 0.07135 (supply_order=1) | 0.07207 (supply_order=0), 0.0801 (supply_order=1) | extracted |
-| startup_gate_s2 | <= 0.4 | V | 0.09991 (supply_order=0), 0.2023 (supply_order=1) | 0.1164 (supply_order=0), 0.211 (supply_order=1) | 0.09612 (supply_order=0), 0.1856 (supply_order=1) | 0.0813 (supply_order=0), 0.1845 (supply_order=1) | 0.09686 (supply_order=0), 0.1856 (supply_order=1) | extracted |
-| startup_input_high | <= 1.98 | V | 0.6866 (supply_order=0), 0.6855 (supply_order=1) | 0.7044 (supply_order=0), 0.7054 (supply_order=1) | 0.6133 (supply_order=0), 0.6136 (supply_order=1) | 0.6536 (supply_order=0), 0.6546 (supply_order=1) | 0.6444 (supply_order=0), 0.6444 (supply_order=1) | extracted |
-| startup_input_low | >= -0.3 | V | -0.0007257 (supply_order=0), 3.726e-19 (supply_order=1) | -0.0008624 (supply_order=0), -1.047e-16 (supply_order=1) | -0.000644 (supply_order=0), -1.44e-18 (supply_order=1) | -0.0005643 (supply_order=0), -5.263e-18 (supply_order=1) | -0.0006037 (supply_order=0), -7.823e-19 (supply_order=1) | extracted |
+| recovery_after_idle | <= 10 | mV | 0.0001058 (idle=1) | 0.0002455 (idle=1) | 0.0001817 (idle=1) | 0.0003403 (idle=1) | 0.0008193 (idle=1) | extracted |
+| input_high_after_idle | <= 1.98 | V | 0.6345 (idle=1) | 0.5977 (idle=1) | 0.5983 (idle=1) | 0.664 (idle=1) | 0.5921 (idle=1) | extracted |
+| input_low_after_idle | >= -0.3 | V | 0.5902 (idle=1) | 0.5563 (idle=1) | 0.5554 (idle=1) | 0.6123 (idle=1) | 0.524 (idle=1) | extracted |
+| startup_gate_s1 | <= 0.4 | V | 0.07333 (supply_order=0), 0.08779 (supply_order=1) | 0.08443 (supply_order=0), 0.09853 (supply_order=1) | 0.07115 (supply_order=0), 0.08011 (supply_order=1) | 0.06043 (supply_order=0), 0.07129 (supply_order=1) | 0.07207 (supply_order=0), 0.08011 (supply_order=1) | extracted |
+| startup_gate_s2 | <= 0.4 | V | 0.1003 (supply_order=0), 0.2024 (supply_order=1) | 0.1164 (supply_order=0), 0.2113 (supply_order=1) | 0.09612 (supply_order=0), 0.1856 (supply_order=1) | 0.0813 (supply_order=0), 0.1845 (supply_order=1) | 0.09686 (supply_order=0), 0.1856 (supply_order=1) | extracted |
+| startup_input_high | <= 1.98 | V | 0.6867 (supply_order=0), 0.6854 (supply_order=1) | 0.7057 (supply_order=0), 0.7057 (supply_order=1) | 0.6136 (supply_order=0), 0.6136 (supply_order=1) | 0.6546 (supply_order=0), 0.6536 (supply_order=1) | 0.6439 (supply_order=0), 0.6452 (supply_order=1) | extracted |
+| startup_input_low | >= -0.3 | V | -0.0007196 (supply_order=0), 3.729e-19 (supply_order=1) | -0.0008561 (supply_order=0), -1.044e-16 (supply_order=1) | -0.000639 (supply_order=0), -1.44e-18 (supply_order=1) | -0.0005597 (supply_order=0), -4.951e-18 (supply_order=1) | -0.0005987 (supply_order=0), -7.823e-19 (supply_order=1) | extracted |
 | dac_monotonic | >= 1 | flag | 1 | 1 | 1 | 1 | 1 | extracted |
 | dac_output_capacitance | <= 300 | fF | 33.01 | 32.19 | 33.48 | 35.04 | 33.97 | extracted |
 | dac_vcm_load | <= 1 | nA | 0 | 0 | 0 | 0 | 0 | extracted |
 | dac_settling | <= 2 | us | 1.23 | 1.009 | 1.186 | 1.076 | 1.139 | extracted |
 | bias_loop_phase_margin | >= 45 | deg | 81 | 82.33 | 83.23 | 80.84 | 80.65 | extracted |
 | bias_boost_phase_margin | >= 45 | deg | 68.96 | 72.2 | 68.99 | 67.89 | 64.55 | extracted |
-| model_noise | <= 10 | % | 4.011 | 3.547 | 2.61 | 2.92 | 5.039 | model, from blocks: extracted |
-| cal_vcm_shift | <= 1 (stretch) | mV | 0.4587 | 0.2368 | 0.3988 | 0.7673 | 0.5521 | extracted |
+| model_noise | <= 10 | % | 4.015 | 3.551 | 2.613 | 2.923 | 5.042 | model, from blocks: extracted |
+| cal_vcm_shift | <= 1 (stretch) | mV | 0.4603 | 0.2361 | 0.3987 | 0.7686 | 0.551 | extracted |
 | precharge_droop | reported | mV | 254.1 | 263.7 | 252.1 | 265.3 | 257.2 | extracted |
-| precharge_step | reported | pC | 0.5499 | 0.6495 | 0.5097 | 0.6116 | 1.142 | extracted |
+| precharge_step | reported | pC | 0.5499 | 0.6513 | 0.5098 | 0.6117 | 1.142 | extracted |
 <!-- /results -->
 
 In that run every binding row and every project row is met at every corner with all six leaves
-extracted, and so are both stretch rows: the bandwidth is at least 14.6 MHz (ss_hot) and the
+extracted, and so are both stretch rows: the bandwidth is at least 14.4 MHz (ss_hot) and the
 noise at most 7.4 pA/rtHz (ff_hot), 7.7 pA/rtHz at ff with 1.71 V. The model's bandwidth agrees
-with the channel's ac testbench within 5.1 % (ff_hot) and its noise at 8 MHz with the noise
+with the channel's ac testbench within 5.0 % (ff_hot) and its noise at 8 MHz with the noise
 testbench within 5.0 % (ss_hot_low), and its echo records place the fat-muscle boundary within
 0.012 mm. The routed calibration logic keeps 27.5 ns of setup and 0.11 ns of hold slack with no
 violation. Every planted fault is caught, and the verdict is SIGNOFF PASS. signoff/pending holds
