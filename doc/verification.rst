@@ -208,7 +208,10 @@ of wall time and 111 CPU-minutes for ``signoff/cicrx.toml`` (the model
 testbench, the OpenROAD flow of the logic and the planted faults included)
 and 11 to 35 s for each drawn leaf's own configuration. At that CPU time a
 machine with two cores needs about 56 minutes for the channel's
-configuration.
+configuration. ``.ci/run`` on a clean clone of the same sources, with eight
+cores, took 1568 s after its package installation. ``signoff run
+signoff/cicrx.toml`` took 1339 s of wall time and 144 CPU-minutes there, and
+the seven configurations together 150 CPU-minutes.
 
 Crossings
 ---------
