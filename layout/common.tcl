@@ -204,3 +204,20 @@ proc strap {x y ystrap} {
 proc track {y x1 x2} {
     rect metal3 [expr {$x1 - 0.3}] [expr {$y - 0.2}] [expr {$x2 + 0.3}] [expr {$y + 0.2}]
 }
+
+# gates of a common-centroid pair drawn a1 b1 b2 a2: each A half and the B halves get their
+# pads joined on both sides, and each A bar a via1 up at y; returns the two A bars on side n
+# and the B bar on side s
+proc pair_gates {a1 b1 b2 a2 y} {
+    set a_bars [list [gate_bar $a1 $a1 n] [gate_bar $a2 $a2 n]]
+    gate_bar $b1 $b2 n
+    gate_bar $a1 $a1 s
+    gate_bar $a2 $a2 s
+    set b_bar [gate_bar $b1 $b2 s]
+    foreach bar $a_bars {
+        lassign $bar x1 y1 x2 y2
+        set xc [expr {($x1 + $x2) / 2.0}]
+        via via1 [expr {$xc - 0.5}] $y [expr {$xc + 0.5}] [expr {$y + 0.26}]
+    }
+    return [list {*}$a_bars $b_bar]
+}

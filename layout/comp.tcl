@@ -87,17 +87,7 @@ lead xr1 0
 lead xr2 1
 
 # pair gates: A on top to gn, B below to gp
-set gn_left [gate_bar m1a m1a n]
-set gn_right [gate_bar m1b m1b n]
-gate_bar m2a m2b n
-gate_bar m1a m1a s
-gate_bar m1b m1b s
-set gp_bar [gate_bar m2a m2b s]
-foreach bar [list $gn_left $gn_right] {
-    lassign $bar x1 y1 x2 y2
-    set xc [expr {($x1 + $x2) / 2.0}]
-    via via1 [expr {$xc - 0.5}] 6.325 [expr {$xc + 0.5}] 6.585
-}
+lassign [pair_gates m1a m2a m2b m1b 6.325] gn_left gn_right gp_bar
 rect metal2 [expr {[lindex $gn_left 0] + 0.3}] 6.2 [expr {[lindex $gn_right 2] - 0.3}] 6.71
 foreach name {dpl dpr} {
     dummy_tie $name n $p_top

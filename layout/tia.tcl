@@ -66,17 +66,7 @@ rect metal2 [expr {[strip b1 1] - 0.2}] 2.7 [expr {[strip b2 9] + 0.2}] 4.7
 rect metal2 [expr {[strip a1 0] - 0.2}] -4.7 [expr {[strip tail 9] + 0.2}] -0.4
 
 # pair gates: A on top to in, B below to vcm; the other side only joins the pads
-set in_a1 [gate_bar a1 a1 n]
-set in_a2 [gate_bar a2 a2 n]
-gate_bar b1 b2 n
-gate_bar a1 a1 s
-gate_bar a2 a2 s
-set vcm_bar [gate_bar b1 b2 s]
-foreach bar [list $in_a1 $in_a2] {
-    lassign $bar x1 y1 x2 y2
-    set xc [expr {($x1 + $x2) / 2.0}]
-    via via1 [expr {$xc - 0.5}] 5.325 [expr {$xc + 0.5}] 5.585
-}
+lassign [pair_gates a1 b1 b2 a2 5.325] in_a1 in_a2 vcm_bar
 set in_right [expr {([lindex $in_a2 0] + [lindex $in_a2 2]) / 2.0 + 0.56}]
 rect metal2 -13.2 5.25 $in_right 5.65
 lassign $vcm_bar x1 y1 x2 y2
