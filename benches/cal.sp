@@ -15,7 +15,7 @@ cref iref 0 2p
 * transducer, switch open throughout
 c0 xdcr 0 17.5p
 
-xchan xdcr vout vcm iref rx_gate hold trim5 trim4 trim3 trim2 trim1 trim0 strobe cmp vdd vdd5 0 cicrx
+xchan xdcr vout vcm iref rx_gate hold pd trim5 trim4 trim3 trim2 trim1 trim0 strobe cmp vdd vdd5 0 cicrx
 cadc vout 0 1p
 
 * clock, reset and receive enable, 50 ohm and 1 ns edges
@@ -30,9 +30,11 @@ crst rst_n 0 5f
 vrx rx_src 0 0
 rrx rx_src rx_en 50
 crx rx_en 0 5f
+rsleep sleep 0 50
+csleep sleep 0 5f
 
 * calibration logic
-xlogic clk rst_n rx_en cmp trim5 trim4 trim3 trim2 trim1 trim0 strobe cal_done rx_gate hold cal_logic
+xlogic clk rst_n rx_en sleep cmp trim5 trim4 trim3 trim2 trim1 trim0 strobe cal_done rx_gate hold pd cal_logic
 
 .control
 save vout vcm cal_done strobe trim5 trim4 trim3 trim2 trim1 trim0

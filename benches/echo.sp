@@ -44,9 +44,11 @@ vrx rx_src 0 pwl(0 0 4800n 0 4801n {vdd} 5400n {vdd} 5401n 0 5770n 0 5771n {vdd}
 + 7400n {vdd} 7401n 0 7770n 0 7771n {vdd})
 rrx rx_src rx_en 50
 crx rx_en 0 5f
+rsleep sleep 0 50
+csleep sleep 0 5f
 
-xlogic clk rst_n rx_en cmp trim5 trim4 trim3 trim2 trim1 trim0 strobe cal_done rx_gate hold cal_logic
-xchan xdcr vout vcm iref rx_gate hold trim5 trim4 trim3 trim2 trim1 trim0 strobe cmp vdd vdd5 0 cicrx
+xlogic clk rst_n rx_en sleep cmp trim5 trim4 trim3 trim2 trim1 trim0 strobe cal_done rx_gate hold pd cal_logic
+xchan xdcr vout vcm iref rx_gate hold pd trim5 trim4 trim3 trim2 trim1 trim0 strobe cmp vdd vdd5 0 cicrx
 cadc vout 0 1p
 
 .control

@@ -40,9 +40,11 @@ crst rst_n 0 5f
 vrx rx_src 0 0
 rrx rx_src rx_en 50
 crx rx_en 0 5f
+rsleep sleep 0 50
+csleep sleep 0 5f
 
-xlogic clk rst_n rx_en cmp trim5 trim4 trim3 trim2 trim1 trim0 strobe cal_done rx_gate hold cal_logic
-xchan xdcr vout vcm iref rx_gate hold trim5 trim4 trim3 trim2 trim1 trim0 strobe cmp vdd vdd5 0 cicrx
+xlogic clk rst_n rx_en sleep cmp trim5 trim4 trim3 trim2 trim1 trim0 strobe cal_done rx_gate hold pd cal_logic
+xchan xdcr vout vcm iref rx_gate hold pd trim5 trim4 trim3 trim2 trim1 trim0 strobe cmp vdd vdd5 0 cicrx
 cadc vout 0 1p
 
 .control

@@ -13,9 +13,9 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# inputs
-set_input_delay -clock clk -max 20 [get_ports {rst_n rx_en}]
-set_input_delay -clock clk -min 0 [get_ports {rst_n rx_en}]
+# inputs, sleep and rx_en each through a synchroniser
+set_input_delay -clock clk -max 20 [get_ports {rst_n rx_en sleep}]
+set_input_delay -clock clk -min 0 [get_ports {rst_n rx_en sleep}]
 
 # the comparator fires on the strobe, which rises with the falling clock edge
 set_input_delay -clock clk -clock_fall -max 20 [get_ports cmp]

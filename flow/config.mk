@@ -13,6 +13,7 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
+export POST_FINAL_REPORT_TCL = $(FLOW_SOURCE)/corners.tcl
 
 # floorplan
 export CORE_UTILIZATION = 30

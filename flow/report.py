@@ -8,13 +8,19 @@ PLATFORM = "sky130hd"
 DESIGN = "cal_sar"
 VARIANT = "base"
 CORNERS = ("slow", "fast")
+DELAYS = {"setup": "max", "hold": "min"}
 
 # the final report prints slack to 0.01 ns, the metrics to 0.1 ps
 ROUNDING_NS = 0.01
 
+# and power to three significant figures, so the columns add up to the total within 1%
+POWER_TOLERANCE = 0.01
+
 SECTION = re.compile(r"^=+\n(?P<title>[^\n]+)\n-+\n", re.MULTILINE)
 CORNER = re.compile(r"^Corner: (\S+)\s*$", re.MULTILINE)
 SLACK = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$", re.MULTILINE)
+POWER_UNIT = re.compile(r"^\s*Power\s+Power\s+Power\s+Power \((\w+)\)\s*$", re.MULTILINE)
+POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%\s*$", re.MULTILINE)
 
 
 class ReportError(Exception):
@@ -95,7 +101,7 @@ def path_slacks(text, title, path):
 
 def worst_slack(finish_rpt, finish_json, check):
     """Worst slack over both corners, from the final report and its metrics."""
-    delay = {"setup": "max", "hold": "min"}[check]
+    delay = DELAYS[check]
     text = read_text(finish_rpt)
     metrics = read_metrics(finish_json)
     reported = min(slack for _, slack in
@@ -105,6 +111,68 @@ def worst_slack(finish_rpt, finish_json, check):
         raise ReportError(f"{check} slack of {finish_rpt} ({reported}) and "
                           f"{finish_json} ({measured}) disagree")
     return measured
+
+
+def corner_slacks(finish_rpt, check, worst):
+    """Worst slack of each corner, from the sections that flow/corners.tcl appends."""
+    text = read_text(finish_rpt)
+    slacks = {}
+    for corner in CORNERS:
+        title = f"finish report_checks -path_delay {DELAYS[check]} -corner {corner}"
+        paths = path_slacks(text, title, finish_rpt)
+        for timed, _ in paths:
+            if timed != corner:
+                raise ReportError(f"{finish_rpt}: section '{title}' has a path timed at corner {timed}")
+        slacks[corner] = min(slack for _, slack in paths)
+    if abs(min(slacks.values()) - worst) > ROUNDING_NS:
+        raise ReportError(f"{check} slack of the corners of {finish_rpt} "
+                          f"({', '.join(str(slack) for slack in slacks.values())}) "
+                          f"and the worst ({worst}) disagree")
+    return slacks
+
+
+def power_value(text, corner, column, path):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ReportError(f"{path}: {column} power of corner {corner} is {text!r}") from None
+    if not math.isfinite(value) or value < 0:
+        raise ReportError(f"{path}: {column} power of corner {corner} is {text}")
+    return value
+
+
+def power(finish_rpt):
+    """Leakage and total power of each corner in uW, from the final report_power."""
+    title = "finish report_power"
+    body = sections(read_text(finish_rpt)).get(title)
+    if body is None:
+        raise ReportError(f"{finish_rpt}: no section '{title}'")
+    matches = list(CORNER.finditer(body))
+    blocks = {}
+    for index, match in enumerate(matches):
+        end = matches[index + 1].start() if index + 1 < len(matches) else len(body)
+        if match[1] in blocks:
+            raise ReportError(f"{finish_rpt}: power of corner {match[1]} is given twice")
+        blocks[match[1]] = body[match.end():end]
+    if set(blocks) != set(CORNERS):
+        raise ReportError(f"{finish_rpt}: power is given for corners {sorted(blocks)}, "
+                          f"not {list(CORNERS)}")
+
+    found = {}
+    for corner in CORNERS:
+        units = POWER_UNIT.findall(blocks[corner])
+        totals = POWER_TOTAL.findall(blocks[corner])
+        if units != ["Watts"] or len(totals) != 1:
+            raise ReportError(f"{finish_rpt}: power of corner {corner} has no single total in Watts")
+        internal, switching, leakage, total = (
+            power_value(text, corner, column, finish_rpt)
+            for text, column in zip(totals[0], ("internal", "switching", "leakage", "total")))
+        if total <= 0 or leakage <= 0:
+            raise ReportError(f"{finish_rpt}: power of corner {corner} is not positive")
+        if abs(internal + switching + leakage - total) > POWER_TOLERANCE * total:
+            raise ReportError(f"{finish_rpt}: power of corner {corner} does not add up to its total")
+        found[corner] = {"leakage": leakage * 1e6, "total": total * 1e6}
+    return found
 
 
 def violations(route_json, drc_rpt):
@@ -120,11 +188,24 @@ def violations(route_json, drc_rpt):
 
 def figures(logs, reports):
     logs, reports = Path(logs), Path(reports)
-    return {
-        "setup_slack_ns": worst_slack(reports / "6_finish.rpt", logs / "6_report.json", "setup"),
-        "hold_slack_ns": worst_slack(reports / "6_finish.rpt", logs / "6_report.json", "hold"),
-        "violations": violations(logs / "5_2_route.json", reports / "5_route_drc.rpt"),
-    }
+    finish_rpt = reports / "6_finish.rpt"
+    values = {}
+    for check in DELAYS:
+        values[f"{check}_slack_ns"] = worst_slack(finish_rpt, logs / "6_report.json", check)
+    values["violations"] = violations(logs / "5_2_route.json", reports / "5_route_drc.rpt")
+
+    for check in DELAYS:
+        for corner, slack in corner_slacks(finish_rpt, check, values[f"{check}_slack_ns"]).items():
+            values[f"{check}_slack_{corner}_ns"] = slack
+
+    # leakage is the power with the clock stopped, the total is at the 10 MHz of the SDC,
+    # each given at both corners and as the higher of the two
+    corners = power(finish_rpt)
+    for kind in ("leakage", "total"):
+        for corner in CORNERS:
+            values[f"power_{kind}_{corner}_uw"] = corners[corner][kind]
+        values[f"power_{kind}_uw"] = max(corners[corner][kind] for corner in CORNERS)
+    return values
 
 
 def main(argv):
@@ -138,9 +219,13 @@ def main(argv):
     except ReportError as error:
         print(f"flow report: {error}", file=sys.stderr)
         return 1
-    print(f"setup_slack_ns = {values['setup_slack_ns']:.3f}")
-    print(f"hold_slack_ns = {values['hold_slack_ns']:.3f}")
-    print(f"violations = {values['violations']}")
+    for name, value in values.items():
+        if name == "violations":
+            print(f"{name} = {value}")
+        elif name.endswith("_ns"):
+            print(f"{name} = {value:.3f}")
+        else:
+            print(f"{name} = {value:.4g}")
     return 0
 
 
