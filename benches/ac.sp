@@ -26,7 +26,8 @@ rt1 trim1 0 1k
 rt0 trim0 0 1k
 rstrobe strobe 0 1k
 
-xchan xdcr vout vcm iref rx_gate hold trim5 trim4 trim3 trim2 trim1 trim0 strobe cmp vdd vdd5 0 cicrx
+rpd pd 0 1k
+xchan xdcr vout vcm iref rx_gate hold pd trim5 trim4 trim3 trim2 trim1 trim0 strobe cmp vdd vdd5 0 cicrx
 cadc vout 0 1p
 ccmp cmp 0 5f
 

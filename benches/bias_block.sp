@@ -12,7 +12,8 @@ iref 0 iref pwl(0 0 0.1u 0 1.1u 10u)
 rref iref 0 1meg
 cref iref 0 2p
 
-xbias iref vcm vpre nbias pbias vr vr dr dr dm dm vdd 0 bias
+rpd pd 0 50
+xbias iref vcm vpre nbias pbias vr vr dr dr dm dm pd vdd 0 bias
 
 * loads of the idle channel: switch open with sh holding the transducer at vpre, the
 * amplifier, the trim dac at mid-code and the comparator with its strobe low

@@ -11,7 +11,8 @@ vdd5 vdd5 0 {vdd5}
 iref 0 iref 10u
 rref iref 0 1meg
 cref iref 0 2p
-xbias iref vcm vpre nbias pbias vr vr_fb dr dr_fb dm dm_fb vdd 0 bias
+rpd pd 0 50
+xbias iref vcm vpre nbias pbias vr vr_fb dr dr_fb dm dm_fb pd vdd 0 bias
 xsw xdcr tia_in vpre vdd5 0 vdd5 0 trsw
 c0 xdcr 0 17.5p
 iprecharge xdcr 0 {iload}

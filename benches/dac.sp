@@ -47,7 +47,8 @@ vhold_ramp hold_ramp 0 pwl(0 0 0.1u 0 1.1u {vdd / 3})
 iref0 0 iref0 pwl(0 0 0.1u 0 1.1u 10u)
 rref0 iref0 0 1meg
 cref0 iref0 0 2p
-xbias0 iref0 vcm0 vpre0 nbias0 pbias0 vr0 vr0 dr0 dr0 dm0 dm0 vramp 0 bias
+rpd pd 0 50
+xbias0 iref0 vcm0 vpre0 nbias0 pbias0 vr0 vr0 dr0 dr0 dm0 dm0 pd vramp 0 bias
 rhold0 hold_ramp out0_src 50
 vprobe0 out0_src out0 0
 rlow low 0 50
@@ -56,7 +57,7 @@ xdac0 out0 low low low low low low vcm0 nbias0 pbias0 vramp 0 idac
 iref63 0 iref63 pwl(0 0 0.1u 0 1.1u 10u)
 rref63 iref63 0 1meg
 cref63 iref63 0 2p
-xbias63 iref63 vcm63 vpre63 nbias63 pbias63 vr63 vr63 dr63 dr63 dm63 dm63 vramp 0 bias
+xbias63 iref63 vcm63 vpre63 nbias63 pbias63 vr63 vr63 dr63 dr63 dm63 dm63 pd vramp 0 bias
 rhold63 hold_ramp out63_src 50
 vprobe63 out63_src out63 0
 rhigh vramp high 50

@@ -9,7 +9,8 @@ vdd vdd 0 {vdd}
 iref vss iref 10u
 rref iref vss 1meg
 cref iref vss 2p
-xbias iref vcm vpre nbias pbias vr vr dr dr dm dm vdd vss bias
+rpd pd vss 50
+xbias iref vcm vpre nbias pbias vr vr dr dr dm dm pd vdd vss bias
 .ends reference
 
 * gain: the loop is broken at the output by a series source, so vout = -a(s) v(in) holds

@@ -6,7 +6,8 @@ vdd vdd 0 {vdd}
 iref 0 iref 10u
 rref iref 0 1meg
 cref iref 0 2p
-xbias iref vcm vpre nbias pbias vr vr dr dr dm dm vdd 0 bias
+rpd pd 0 50
+xbias iref vcm vpre nbias pbias vr vr dr dr dm dm pd vdd 0 bias
 
 * every dac output held at vdd/3, the channel's virtual ground
 vhold hold 0 {vdd/3}

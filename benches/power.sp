@@ -39,7 +39,8 @@ rt0 trim0 0 50
 vstrobe strobe_d 0 0
 rstrobe strobe_d strobe 50
 
-xchan xdcr vout vcm iref rx_gate hold trim5 trim4 trim3 trim2 trim1 trim0 strobe cmp vdd vdd5 0 cicrx
+rpd pd 0 50
+xchan xdcr vout vcm iref rx_gate hold pd trim5 trim4 trim3 trim2 trim1 trim0 strobe cmp vdd vdd5 0 cicrx
 cadc vout 0 1p
 ccmp cmp 0 5f
 

@@ -16,6 +16,8 @@ set t_vr 6.4
 set t_vpre 7.6
 set t_dr 8.8
 set t_dm 9.8
+# pd_n runs at the height of dr, left of where dr begins
+set t_pd_n 8.8
 set p_bottom 11.0
 set p_edge 12.2
 set p_top 23.5
@@ -24,6 +26,9 @@ set p_top 23.5
 foreach {name x} {xnpb 2.0 xnref 4.89 xnb 8.38 xnt 11.27} {
     finger nfet_01v8 $name $x [expr {$n_edge - 1.0}] 2 1 n
 }
+
+# xnpbs under xnpb, placed so that its drain lead lands on the pbias riser
+finger nfet_01v8 xnpbs 1.505 -4.5 2 0.15 s
 
 # replica pair: dummy, A, B, B, A, dummy; A is xna on vcm, B is xnr on vr_fb
 set x 15.5
@@ -55,16 +60,38 @@ for {set k 0} {$k < 10} {incr k} {
     finger pfet_01v8 xpbst$k [expr {28.0 + $k * 2.04}] $y_boost 10 0.15 s
 }
 
-ring p 0.5 $n_bottom 82.2 $n_top
-ring n 0.5 $p_bottom 48.5 $p_top
+# pbias pull-up above xpb
+finger pfet_01v8 xpbup 2.0 18.0 1 0.15 s
 
-# n row, left: xnpb | vss | xnref | iref ... nbias | xnb | vss | xnt | tail
+# power-down beside the boosts: divider switch and the pmos of both inverters, their nmos and
+# the nbias pull-down in a p ring of their own
+for {set k 0} {$k < 2} {incr k} {
+    finger pfet_01v8 xvcut$k [expr {50.0 + $k * 2.04}] $y_boost 10 0.15 s
+}
+foreach {name device x w} {
+    xpd2p pfet_01v8 55.0 1  xpd1p pfet_01v8 57.04 1
+    xpd1n nfet_01v8 62.0 0.5  xpd2n nfet_01v8 64.04 0.5  xnbdn nfet_01v8 66.7 1
+} {
+    finger $device $name $x [expr {$p_edge + $w / 2.0}] $w 0.15 s
+}
+
+ring p 0.5 $n_bottom 82.2 $n_top
+ring n 0.5 $p_bottom 59.0 $p_top
+ring p 60.5 $p_bottom 69.0 15.5
+
+# n row, left: npb | xnpb | vss | xnref | iref ... nbias | xnb | vss | xnt | tail
 set y_band [expr {$n_edge - 1.0}]
-riser [lead xnpb 0] $y_band $t_pbias
+set x_npb [lead xnpb 0 0]
 bridge xnpb xnref $y_band
 bridge xnb xnt $y_band
 strap 4.09 $y_band $n_bottom
 strap 10.47 $y_band $n_bottom
+
+# npb down to the switch on metal1, pbias from the switch up the riser of the p row
+set y [lindex $::finger(xnpbs) 1]
+lead xnpbs 0 0
+strap $x_npb $y $y_band
+riser [lead xnpbs 1] $y $t_pbias 0
 
 # iref: drain of xnref up to a bar over both gates
 set x [lead xnref 1 0]
@@ -161,6 +188,19 @@ bridge xpa xpr [expr {$p_edge + 4.0}]
 strap 11.47 [expr {$p_edge + 4.0}] $p_top
 riser [lead xpr 1] [expr {$p_edge + 4.0}] $t_vg
 
+# pbias pull-up above xpb, its drain on the lead of xpb's drain
+set y [lindex $::finger(xpbup) 1]
+strap [lead xpbup 0 0] [expr {$p_edge + 2.2}] $y
+rect metal1 [lead xpbup 1 0] [expr {$y - 0.2}] 4.24 [expr {$y + 0.2}]
+
+# pd_n: one metal2 column at the left edge from the gate of xnpbs past its track to xpbup
+lassign [gate_via xnpbs] x1 y1
+lassign [gate_via xpbup] x2 y2
+rect metal2 1.15 [expr {$y1 - 0.19}] [expr {$x1 + 0.19}] [expr {$y1 + 0.19}]
+rect metal2 1.15 [expr {$y2 - 0.19}] [expr {$x2 + 0.19}] [expr {$y2 + 0.19}]
+riser 1.3 $y1 $t_pd_n
+riser 1.3 $t_pd_n $y2 0
+
 # boosts: fingers alternate so that neighbours share vdd or the drain
 proc boost {name fingers} {
     global y_boost p_top
@@ -192,6 +232,44 @@ boost xpbst 10
 riser 26.3 $y_boost $t_vr
 rect metal2 37.0 $t_vpre 37.8 $y_boost
 stack 2 3 37.4 $t_vpre
+
+# divider switch, wired like a boost of two fingers
+boost xvcut 2
+
+# inverters: sources to the ring straps, pd on a metal1 bar across the gates of the first pair
+set y_p [lindex $::finger(xpd1p) 1]
+set y_n [lindex $::finger(xpd1n) 1]
+bridge xpd2p xpd1p $y_p
+strap [expr {[lindex $::finger(xpd2p) 0] + 1.24}] $y_p $p_top
+bridge xpd1n xpd2n $y_n
+strap [expr {[lindex $::finger(xpd1n) 0] + 1.24}] $y_n $p_bottom
+rect metal1 [expr {[lindex $::finger(xpd1p) 0] + 0.075}] [expr {$p_edge - 0.52}] \
+    [expr {[lindex $::finger(xpd1n) 0] + 0.365}] [expr {$p_edge - 0.14}]
+
+# pd_n: the first pair's drains and the second pair's gates on metal2 below the leads, and
+# down to its track
+set x1 [lead xpd1p 1]
+set x2 [lead xpd1n 0]
+lassign [gate_via xpd2p] x3 y
+lassign [gate_via xpd2n] x4
+rect metal2 [expr {$x3 - 0.19}] [expr {$y - 0.19}] [expr {$x4 + 0.19}] [expr {$y + 0.19}]
+rect metal2 [expr {$x1 - 0.19}] [expr {$y - 0.19}] [expr {$x2 + 0.19}] [expr {$y_p + 0.19}]
+set x_pd_n [expr {($x1 + $x2) / 2.0}]
+riser $x_pd_n $y $t_pd_n
+
+# pd_b: the second pair's drains on metal2 above the devices, out to the gates of xvcut and xnbdn
+set y_pd_b [expr {$p_edge + 1.8}]
+lassign [gate_via xnbdn] x_nbdn
+via via1 52.07 [expr {$y - 0.13}] 52.33 [expr {$y + 0.13}]
+foreach x [list 52.2 [lead xpd2p 0] [lead xpd2n 1] $x_nbdn] y0 [list $y $y_p $y_n $y] {
+    rect metal2 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$y_pd_b + 0.15}]
+}
+rect metal2 52.05 [expr {$y_pd_b - 0.15}] [expr {$x_nbdn + 0.15}] [expr {$y_pd_b + 0.15}]
+
+# nbias pull-down: drain down to the nbias track, source down to the n ring's strap
+set y [lindex $::finger(xnbdn) 1]
+riser [lead xnbdn 0] $y $t_nbias
+strap [lead xnbdn 1 0] $y $n_top
 
 # vcm divider: nine segments between two dummies, joined alternately below and above
 set x_div 94.7
@@ -234,13 +312,23 @@ set y [expr {$dr_bottom + 1.05}]
 via via1 [expr {[dr_col 3] - 0.13}] [expr {$y - 0.13}] [expr {[dr_col 3] + 0.13}] [expr {$y + 0.13}]
 riser [dr_col 3] $y $t_dm
 
-# vdd: the p ring to the top of the divider, rr1 and rm on metal2
+# vdd: the p ring to rr1 and rm on metal2
 set y_vdd 26.3
-foreach x [list 47.5 [div_col 1] [dr_col 2] [dr_col 3]] y0 [list $p_top [expr {$div_top + 1.05}] [expr {$dr_top + 1.05}] [expr {$dr_top + 1.05}]] {
+foreach x [list 47.5 [dr_col 2] [dr_col 3]] y0 [list $p_top [expr {$dr_top + 1.05}] [expr {$dr_top + 1.05}]] {
     via via1 [expr {$x - 0.13}] [expr {$y0 - 0.13}] [expr {$x + 0.13}] [expr {$y0 + 0.13}]
     rect metal2 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$y_vdd + 0.3}]
 }
 rect metal2 47.35 [expr {$y_vdd - 0.3}] [expr {[dr_col 3] + 0.15}] [expr {$y_vdd + 0.3}]
+
+# vtop: the top of the divider to the drain of xvcut, below the vdd line
+set y_vtop 24.6
+set x1 [expr {[lindex $::finger(xvcut0) 0] + 1.24}]
+set x2 [div_col 1]
+set y [expr {$div_top + 1.05}]
+via via1 [expr {$x2 - 0.13}] [expr {$y - 0.13}] [expr {$x2 + 0.13}] [expr {$y + 0.13}]
+rect metal2 [expr {$x2 - 0.15}] $y [expr {$x2 + 0.15}] [expr {$y_vtop + 0.15}]
+rect metal2 [expr {$x1 - 0.15}] $y_boost [expr {$x1 + 0.15}] [expr {$y_vtop + 0.15}]
+rect metal2 [expr {$x1 - 0.15}] [expr {$y_vtop - 0.15}] [expr {$x2 + 0.15}] [expr {$y_vtop + 0.15}]
 
 # vss: both resistor rings to the n ring's bottom strap
 set y_vss [expr {$n_bottom - 2.2}]
@@ -321,6 +409,7 @@ track $t_vr 26.3 68.59
 rect metal3 36.9 [expr {$t_vpre - 0.4}] [expr {$x_cp + 0.4}] [expr {$t_vpre + 0.4}]
 track $t_dr 70.63 [expr {$x_rr + 1.17}]
 track $t_dm 73.47 $x_cm_top
+track $t_pd_n 1.3 $x_pd_n
 
 # ports
 pin iref metal1 3.0 0.14 4.0 0.52 1
@@ -335,8 +424,9 @@ pin dr metal3 90.0 [expr {$t_dr - 0.2}] 91.0 [expr {$t_dr + 0.2}] 8
 pin dr_fb metal1 20.0 [expr {$p_edge - 0.52}] 21.0 [expr {$p_edge - 0.14}] 9
 pin dm metal3 90.0 [expr {$t_dm - 0.2}] 91.0 [expr {$t_dm + 0.2}] 10
 pin dm_fb metal1 36.0 [expr {$p_edge - 0.52}] 37.0 [expr {$p_edge - 0.14}] 11
-pin vdd metal1 30.0 [expr {$p_top - 0.3}] 31.0 [expr {$p_top + 0.3}] 12
-pin vss metal1 30.0 [expr {$n_bottom - 0.3}] 31.0 [expr {$n_bottom + 0.3}] 13
+pin pd metal1 59.2 [expr {$p_edge - 0.52}] 60.2 [expr {$p_edge - 0.14}] 12
+pin vdd metal1 30.0 [expr {$p_top - 0.3}] 31.0 [expr {$p_top + 0.3}] 13
+pin vss metal1 30.0 [expr {$n_bottom - 0.3}] 31.0 [expr {$n_bottom + 0.3}] 14
 
 select top cell
 gds write bias.gds

@@ -2,22 +2,37 @@
 * the three feedback paths end at port pairs, so that the loop testbench can cut them in the
 * drawn cell: vr_fb is the replica pair's gate, dr_fb and dm_fb are the gates of the two
 * boosts, and the channel ties each to its partner
-.subckt bias iref vcm vpre nbias pbias vr vr_fb dr dr_fb dm dm_fb vdd vss
+.subckt bias iref vcm vpre nbias pbias vr vr_fb dr dr_fb dm dm_fb pd vdd vss
 
 * the layout adds shorted dummies that LVS drops: one finger at each end of the replica pair
 * and one segment at each end of the vcm divider and of the drain resistors; junction areas
 * and perimeters below are those of the drawn strips, 0.29 um wide
 
+* power-down input, two inverters
+xpd1p pd_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd1n pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpd2p pd_b pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd2n pd_b pd_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * reference diode and the pbias, nbias diodes, 10 uA each
 * every current below is mirrored from iref, so the block has no zero-current state and needs no start-up path
 xnref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnpb pbias iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnpb npb iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpnb nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* power-down of the mirrors
+* xnpb's drain is opened as well, because iref may keep flowing and would otherwise pull its
+* 10 uA from vdd through the pbias pull-up; the switch drops about 10 mV awake
+xnpbs pbias pd_n npb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpbup pbias pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbdn nbias pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * vcm divider, nine 10 kohm segments for 20 uA
-xrv1 vdd v1 vss sky130_fd_pr__res_high_po_1p41 l=43.32
+* cut at its vdd end in power-down; the switch's 0.2 kohm lowers vcm by about 1 mV
+xvcut vtop pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xrv1 vtop v1 vss sky130_fd_pr__res_high_po_1p41 l=43.32
 xrv2 v1 v2 vss sky130_fd_pr__res_high_po_1p41 l=43.32
 xrv3 v2 v3 vss sky130_fd_pr__res_high_po_1p41 l=43.32
 xrv4 v3 v4 vss sky130_fd_pr__res_high_po_1p41 l=43.32
