@@ -24,7 +24,7 @@ xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 
 * power-down of the mirrors
 * xnpb's drain is opened as well, because iref may keep flowing and would otherwise pull its
-* 10 uA from vdd through the pbias pull-up; the switch drops about 10 mV awake
+* 10 uA from vdd through the pbias pull-up; awake the switch sits deep in triode
 xnpbs pbias pd_n npb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbup pbias pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbdn nbias pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
