@@ -63,6 +63,8 @@ signoff: $(VENV)/ready rtl layout
 # typical curves in doc/ from the last sign-off and mismatch runs, which are not rerun here
 datasheet-plots: $(VENV)/ready
 	$(PYTHON) scripts/plot_datasheet.py $(BUILD)/signoff/cicrx/spec $(BUILD)/mismatch/spec
+	$(PYTHON) scripts/plot_modes.py $(BUILD)/signoff/cicrx/spec/avg_power/tt/run.log \
+	  $(BUILD)/signoff/cicrx/spec/flow/tt/command.log doc/modes_power.png
 
 # runs outside ci, recorded with their command in doc/verification.rst, misses too
 CROSSINGS := signoff/crossings/cicrx.toml

@@ -10,7 +10,9 @@ burst, and closes once the pulser has let go of the line, so the
 skin-fat echo at 0.65 us is received on a settled output. The switch gates
 come from a crowbar-free dynamic level shifter. At reset a 6-bit SAR reads a
 StrongARM comparator on vout against vcm and sets a current DAC at the
-amplifier input, so vout starts centred on vcm.
+amplifier input, so vout starts centred on vcm. Between frames the channel
+sleeps with its trim code kept, draws only leakage, and wakes for the next
+frame within 3 us without a new calibration.
 
 The IP consists of the analog channel (``spice/cicrx.spice`` and its six
 leaf cells) and the calibration logic (``rtl/cal_sar.sv``), which is placed
@@ -30,9 +32,9 @@ Block diagram
                                  | sh to vpre  |    ^   +--------------+      |
                                  +-------------+    |                         |
      iref --> bias -- vcm, vpre, nbias, pbias       idac <-- trim[5:0]   vcm -+
-                                                                          +---v--+
-  clk, rst_n, rx_en --> cal_sar <---------------- cmp --------------------+ comp |<-- strobe
-                        trim[5:0], strobe, cal_done, rx_gate, hold        +------+
+       pd --> (power-down)                                                +---v--+
+  clk, rst_n, rx_en, --> cal_sar <--------------- cmp --------------------+ comp |<-- strobe
+  sleep                 trim[5:0], strobe, cal_done, rx_gate, hold, pd    +------+
 
 Pins
 ----
@@ -74,6 +76,10 @@ Analog channel (``cicrx``):
    * - strobe
      - digital in
      - comparator clock, from cal_sar
+   * - pd
+     - digital in
+     - high powers the channel down: no branch draws current from vdd, and
+       vcm, vpre, nbias and pbias are released. From cal_sar
    * - cmp
      - digital out
      - comparator decision, high when vout is above vcm
@@ -107,6 +113,10 @@ Calibration logic (``cal_sar``):
      - in
      - receive enable from the system. Lowered 100 ns before each burst and
        raised after the pulser has released the line
+   * - sleep
+     - in
+     - sleep request from the system, asynchronous, through a two-flop
+       synchroniser. A request during the search waits for cal_done
    * - cmp
      - in
      - comparator decision
@@ -121,14 +131,19 @@ Calibration logic (``cal_sar``):
      - high once the search has ended
    * - rx_gate
      - out
-     - rx_en and cal_done
+     - rx_en while awake, low while calibrating, asleep or waking
    * - hold
      - out
-     - high from reset until the first rx_en rise after cal_done, and again
-       after IDLE_CYCLES clock cycles without an rx_en edge
+     - high from reset until the first rx_en rise after cal_done, high again
+       after IDLE_CYCLES clock cycles without an rx_en edge, and high while
+       asleep and waking until the first rx_en rise after the wake
+   * - pd
+     - out
+     - power-down of the channel, a flop output, high while asleep
 
 The parameters of ``cal_sar`` are SETTLE_CYCLES (32, cycles of settling
-before the first decision) and IDLE_CYCLES (100000, 10 ms at 10 MHz).
+before the first decision), IDLE_CYCLES (100000, 10 ms at 10 MHz) and
+WAKE_CYCLES (30, cycles from sleep falling until rx_gate may follow rx_en).
 
 Operating conditions
 --------------------
@@ -211,63 +226,63 @@ analysis.
      - C0 17.5 pF, 1 pF load
      - 14.41
      - 18.74
-     - 22.28
+     - 22.27
      - MHz
      - >= 10
      - extracted
    * - Peaking
      - C0 17.5 pF, 1 pF load
      - 0
-     - 0.03021
-     - 0.4104
+     - 0.03056
+     - 0.4128
      - dB
      - <= 1
      - extracted
    * - Loop phase margin, switch closed
      - ..
-     - 63.36
-     - 71.08
-     - 78.96
+     - 63.32
+     - 71.06
+     - 78.93
      - deg
      - >= 55
      - extracted
    * - Loop phase margin, switch open
      - ..
      - 67.29
-     - 74.43
-     - 75.94
+     - 74.45
+     - 75.97
      - deg
      - >= 45
      - extracted
    * - Input current noise at 8 MHz
      - estimate from .noise
-     - 5.319
-     - 6.199
-     - 7.409
+     - 5.32
+     - 6.2
+     - 7.413
      - pA/rtHz
      - <= 12
      - extracted
    * - Output error 300 ns after the burst
      - two 8 MHz cycles, 0 to 5 V
-     - 0.0315
-     - 0.1648
-     - 0.6544
+     - 0.03141
+     - 0.165
+     - 0.655
      - mV
      - <= 10
      - extracted
    * - Lowest tia_in during a frame
      - ..
-     - 0.2224
-     - 0.2434
-     - 0.3018
+     - 0.2213
+     - 0.2422
+     - 0.3007
      - V
      - >= -0.3
      - extracted
    * - Highest tia_in during a frame
      - ..
-     - 0.6984
-     - 0.7725
-     - 0.785
+     - 0.6976
+     - 0.7717
+     - 0.7839
      - V
      - <= 1.98
      - extracted
@@ -281,17 +296,17 @@ analysis.
      - extracted
    * - Output offset after calibration
      - nominal devices
-     - 0.0191
-     - 0.0191
-     - 0.5018
+     - 0.0235
+     - 0.0235
+     - 0.4984
      - mV
      - <= 10
      - extracted
    * - Power
      - one frame at mid-code
-     - 1.341
-     - 1.341
-     - 1.341
+     - 1.339
+     - 1.339
+     - 1.339
      - mW
      - <= 6
      - extracted
@@ -337,17 +352,17 @@ analysis.
      - extracted
    * - Model bandwidth error
      - against the ac testbench
-     - 0.03922
-     - 0.4804
-     - 4.965
+     - 0.03207
+     - 0.4874
+     - 4.983
      - %
      - <= 10
      - model, from blocks: extracted
    * - Model boundary error
      - fat 2 to 20 mm
-     - 0.008765
-     - 0.00997
-     - 0.01147
+     - 0.008766
+     - 0.009971
+     - 0.01148
      - mm
      - <= 0.2
      - model, from blocks: extracted
@@ -390,6 +405,110 @@ A receive frame, timed from the first edge of the burst:
      - vout within 10 mV of its baseline
    * - 650 ns
      - skin-fat echo
+
+Modes
+-----
+
+The calibration logic moves the channel between four states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - pd
+     - rx_gate
+     - hold
+     - strobe
+     - trim
+   * - calibrating, after rst_n
+     - 0
+     - 0
+     - 1
+     - six pulses
+     - searching
+   * - awake
+     - 0
+     - rx_en
+     - low after the first rx_en rise
+     - 0
+     - kept
+   * - asleep
+     - 1
+     - 0
+     - 1
+     - 0
+     - kept
+   * - waking
+     - 0
+     - 0
+     - 1
+     - 0
+     - kept
+
+sleep is sampled by a two-flop synchroniser. pd rises on the third rising
+clock edge after sleep rises, on the same edge as hold, and rx_gate falls
+with it, so a sleep request during a frame opens the switch at once. A
+request during the search takes effect when cal_done rises, and rst_n
+restarts the calibration whether the channel is asleep or not. The clock may
+stop once pd is high, and must run again from the moment sleep falls. pd
+then falls on the third rising edge, and rx_gate may follow rx_en from the
+31st (WAKE_CYCLES + 1), 3.0 to 3.1 us after sleep falls. hold falls three
+edges after the first rx_en rise that follows, as after calibration.
+
+In power-down the bias block opens the drain of its pbias reference branch,
+pulls pbias to vdd and nbias to vss and cuts the vcm divider at its vdd end.
+The amplifier, the trim DAC and the vpre follower then carry no current, the
+comparator draws none with strobe low, and the level shifter is static
+under hold with the switch open. vcm drains to 0 V and tia_in floats near
+0 V. Nothing relies on a node held through the sleep: every wake recharges
+vcm, vpre and the bias loops, and the trim code is kept by the logic.
+
+The figures below come from one ``signoff run signoff/cicrx.toml`` with
+every leaf extracted, the run behind the README's results table, at the
+corners named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Testbench
+   * - Sleep current, vdd and vdd5, after 20 us asleep
+     - 0.12 uA at tt, 1.57 uA at ff_hot
+     - 1 uA at tt, 10 uA at every corner
+     - sleep, with iref still flowing
+   * - Wake time, sleep falling to vout within 10 mV of its awake value
+     - 1.67 to 2.72 us (ss_hot)
+     - 3 us
+     - wake, from the channel asleep with iref off
+   * - Recovery of the first frame, rx_gate rising 3 us after sleep falls
+     - at most 8.1 mV (ss_hot)
+     - 10 mV
+     - burst with wake = 1
+   * - Energy of one wake, 3 us
+     - 1.79 nJ
+     -
+     - avg_power at tt
+   * - Energy of one frame, 30 us
+     - 39.5 nJ
+     -
+     - avg_power at tt
+   * - Analog power at 200 frames a second
+     - 8.28 uW
+     - 10 uW
+     - avg_power at tt
+
+The calibration logic draws 1.79 uW of leakage with its clock stopped and
+44.9 uW clocked at 10 MHz, the higher of the routed logic's slow and fast
+corners in the flow testbench of the same run, because the flow has no
+typical corner. Clocked for 33 us of every 5 ms, the logic adds 2.07 uW at
+200 frames a second, so the channel with its logic averages 10.35 uW there.
+The curve below is drawn by ``scripts/plot_modes.py`` from these figures of
+the avg_power and flow testbenches of that run; it checks its own analog
+figure against the testbench's at 200 frames a second.
+
+.. image:: modes_power.png
 
 Transducer and pulser
 ---------------------

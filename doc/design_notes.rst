@@ -440,3 +440,56 @@ Corner supply overridden by a testbench's default
    a deck's default of any parameter that the header sets, as the sign-off
    tool does for its own decks, and both read 13.68 MHz (model testbench at
    ss_hot).
+
+Sleep mode
+----------
+
+Figures in this section come from ``signoff sim`` and ``signoff run`` of
+``signoff/cicrx.toml`` with every leaf extracted, unless the schematic is
+named.
+
+Reference current drawn from vdd in sleep
+   Pulling pbias to vdd stops every mirror, but xnpb still mirrors iref,
+   which may keep flowing while the channel sleeps, and sinks its 10 uA
+   from vdd through the pull-up. An NMOS in series with xnpb's drain, gated
+   by pd_n, opens the branch, and the channel draws 0.12 uA asleep at tt and
+   1.57 uA at ff_hot. The planted fault bias_pd_npb_drain_kept takes the
+   switch out of the schematic and the drawing again. On a copy of the
+   project with its patch applied, the sleep testbench reads 9.95 uA at tt
+   against the 1 uA budget.
+
+vcm one millivolt lower
+   The PMOS that cuts the vcm divider at its vdd end adds its on-resistance
+   to the top segment. At w = 20 um it lowers vcm by about 1 mV: the bias
+   block testbench of ``signoff/bias.toml`` reads vcm_error_mv of 1.06 to
+   1.10 mV over the corners, where it read 0.0003 to 0.08 mV before.
+
+Wake set by the vcm filter
+   In sleep the divider is open at its vdd end and vcm drains to 0 V through
+   the lower three segments, so every wake recharges the 20 pF filter
+   through the divider's 20 kohm. With the 300 ns of the logic's
+   synchroniser, vout is within 10 mV of its awake value 2.18 us after sleep
+   falls at tt and 2.72 us at ss_hot, where the resistors and MIM units are
+   high, against 3 us. The first frame after waking starts while vout still
+   follows the last millivolts of vcm, so its recovery reads 8.1 mV at
+   ss_hot against 0.4 mV at ff_hot. Both rows are met, and these two are
+   the smallest margins of the sleep mode. A faster recharge would need a
+   timed pre-charge of vcm at wake, which the bias block does not have.
+
+Gate rows read the closing switch
+   The first sleep testbench took g_s1 and g_s2 from the edge where pd
+   rises and read 5.0 V, because the switch was still closing from the
+   frame that sleep interrupts. Their window and the input range now start
+   100 ns after pd rises, well past the shifter's td.
+
+Slack of each corner not in the stock report
+   The flow's final report gives the worst path of each group over both
+   corners, so the setup slack of the fast corner and the hold slack of the
+   slow corner appeared nowhere. ``flow/corners.tcl`` runs through the
+   flow's own post-report hook and appends report_checks for each corner to
+   the same report, in the same session and with the same parasitics.
+
+Logic power named by no corner
+   The flow's metrics repeat finish__power__total once per corner without
+   naming the corner, so the logic's power is read from the report_power
+   sections of the final report, where each corner is named.

@@ -246,8 +246,9 @@ README's results table records, with tia and trsw extracted.
        of 0.1 ns. ``flow/cal_sar.sdc`` sets the 5 % early and late derate,
        which the flow carries into every stage. In the flow testbench of the
        sign-off run the routed logic keeps 27.5 ns of setup slack (slow
-       corner, strobe output) and 0.11 ns of hold slack (fast corner, reset
-       removal), with no routing or antenna violations.
+       corner, strobe output) and 0.15 ns of hold slack (fast corner,
+       between two flops of the hold release), with no routing or antenna
+       violations.
      - rows logic_setup_slack, logic_hold_slack and logic_violations from
        the flow testbench; ``tests/test_flow_report.py``
    * - D5
@@ -259,3 +260,74 @@ README's results table records, with tia and trsw extracted.
        testbench's transducer. No ammeter sits between blocks.
      - noise and burst testbenches on the extracted switch;
        ``tests/test_noise_switch.py``
+
+Review of the sleep mode and the seven channels
+-----------------------------------------------
+
+The fourth review read the plan for the sleep mode, the drawing of the four
+remaining leaves and the seven matched channels against the specification
+and the netlists, logic and results of the channel as built, by
+calculation with nothing simulated. The figures in the last column of E1 to
+E3 come from the sign-off run that the README's results table records, with
+every leaf extracted. E4 and E5 belong to the seven-channel array, which is
+not built yet and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - In power-down, pbias pulled to vdd while iref still flows: xnpb keeps
+       sinking 10 uA, now from vdd through the pull-up, so the channel draws
+       about 10 uA asleep at tt against 1 uA.
+     - high
+     - pd opens xnpb's drain through an NMOS switch. No branch from vdd
+       carries current in power-down: 0.12 uA at tt and at most 1.57 uA
+       (ff_hot) asleep with iref still flowing.
+     - rows sleep_current (tt) and sleep_current_corners; planted fault
+       bias_pd_npb_drain_kept, caught by sleep_current
+   * - E2
+     - Held nodes do not survive a long sleep. 1 nA on the 20 pF vcm filter
+       is 50 mV a ms, so a wake planned from a small droop fails, and a full
+       recharge of vcm takes about 2.1 us at ss_hot.
+     - high
+     - vcm and the follower's vg are recharged at every wake. The wake
+       testbench starts from the operating point of the channel asleep with
+       iref off, and WAKE_CYCLES is 30. The wake takes 1.67 to 2.72 us
+       (ss_hot), and the first frame after it recovers within 8.1 mV.
+     - rows wake_time, recovery_after_wake, input_high_after_wake and
+       input_low_after_wake at every corner
+   * - E3
+     - sleep sampled on a running clock: the logic's flops at 10 MHz draw
+       more than the whole sleep budget, and the plan counted only analog
+       currents.
+     - high
+     - The clock may stop once pd is high. The logic testbench stops it,
+       checks that no output moves and that the wake count starts when it
+       runs again. The logic's leakage and its power at 10 MHz come from the
+       flow's power report and are added to the analog average in the
+       datasheet.
+     - row logic_bench; row average_power (analog, 8.28 uW at tt); the flow
+       testbench's power_leakage_uw and power_total_uw
+   * - E4
+     - irefdist keeps feeding every channel's iref from vdd in sleep, and
+       the array's power limit of seven channels leaves out irefdist's own
+       current.
+     - medium
+     - irefdist switches its outputs off in sleep, and the array's power
+       limit adds irefdist's measured current.
+     - not built yet: the seven-channel array is open in
+       ``signoff/pending``
+   * - E5
+     - Spread rows of seven nominal channels are zero and cannot fail, and
+       the array's calibration at every corner would take CI past its time.
+     - medium
+     - Phase and gain spread from AC runs with mismatch samples, and the
+       array's calibration once at tt with one mismatch seed.
+     - not built yet: the seven-channel array is open in
+       ``signoff/pending``

@@ -40,8 +40,11 @@ Testbenches
      - in_8mhz_pa, switch_pa, noise_raw_pa
    * - burst
      - two-cycle burst with the motional branch removed; ``idle = 1`` starts
-       from a long idle with hold still high at the rx_en rise. The input
-       window opens at 50 ns, ahead of the rx_gate and hold edges
+       from a long idle with hold still high at the rx_en rise, and
+       ``wake = 1`` starts asleep with iref off, lets sleep fall at 0.1 us and
+       pd 300 ns later, and raises rx_gate exactly 3 us after sleep falls,
+       with hold still high as after a long idle. The input window opens at
+       50 ns, ahead of the rx_gate, hold and pd edges
      - settle_err_mv, vin_min_v, vin_max_v, vpre_droop_mv, xdcr_at_s2_v,
        step_pc (charge through C0 from s2 closing), kick_cf_pc (Cf times the
        output step), clip_ns
@@ -61,6 +64,26 @@ Testbenches
    * - echo
      - calibration, an echo frame and a reference frame in one transient
      - tz_dbohm
+   * - sleep
+     - trim held at code 37 while receiving with the shifter static, then pd
+       high and rx_gate low at 1 us, as when sleep arrives during a frame, and
+       20 us asleep with iref still flowing. No clock reaches the channel,
+       because the logic stops it in sleep
+     - sleep_current_ua (both rails, averaged over the last 10 us),
+       g_s1_max_v, g_s2_max_v, vin_min_v, vin_max_v (from 100 ns after pd
+       rises)
+   * - wake
+     - starts from the operating point of the channel asleep with iref off.
+       sleep falls at 0.2 us, pd and iref return 300 ns later, the latest
+       the logic's synchroniser allows, trim at code 37
+     - wake_us (sleep falling to the last time vout is 10 mV from its awake
+       value, the mean over 6.7 to 7.2 us), vout_drift_mv, vcm_wake_us
+   * - avg_power
+     - at tt only: asleep from the operating point, 3 us of waking and the
+       first 1.5 us of a frame in one transient. The frame's other 28.5 us
+       are taken at the receive power of its last 0.5 us
+     - sleep_power_uw, wake_energy_nj, frame_energy_nj, receive_power_mw,
+       avg_power_uw at 200 frames a second
    * - ron
      - switch alone at the corner's vdd5 gate drive
      - ron_ohm, cin_closed_ff, cin_open_ff
@@ -92,13 +115,26 @@ Testbenches
      - Icarus testbench around a model of the channel: every code from its
        offset, reset at every cycle of the search, rx_en raised, pulsed or
        dropped at every cycle, the idle timer, random rx_en and reset with
-       seed 1, and a reset test
+       seed 1, and a reset test. For the sleep mode: sleep at every cycle of
+       the search, reset during sleep, sleep and rx_en in every order around
+       a frame, rx_en while waking, a long idle against a long sleep, the
+       clock stopped in sleep and restarted as sleep falls, and random sleep,
+       rx_en and reset
      - failures, unknown_outputs
    * - flow
      - command testbench (``flow/run.sh``): cal_sar through the stock
        OpenROAD flow on sky130hd, timed at its slow and fast Liberty corners
-       with a 5 % derate
-     - setup_slack_ns, hold_slack_ns, violations
+       with a 5 % derate. ``flow/corners.tcl`` appends the worst paths of
+       each corner to the final report, and the power comes from that
+       report's report_power of each corner
+     - setup_slack_ns, hold_slack_ns, violations (these gate); the slack of
+       each corner, power_leakage_uw and power_total_uw at 10 MHz, the
+       higher of the two corners
+
+The average power against frame rate in the datasheet is drawn by
+``scripts/plot_modes.py`` from the avg_power and flow figures of one
+sign-off run; the script checks that its curve gives the testbench's own
+figure at 200 frames a second.
 
 The echo, start-up and noise figures are taken from the records by
 ``benches/echo_tz.py``, ``benches/startup_ready.py`` and
@@ -1870,6 +1906,11 @@ the drawn core with, so the same patch is now aimed at the lvs check of
    * - sar_inverted_decision
      - the SAR keeps the trial bit when the comparator reports vout below vcm
      - logic_bench
+   * - bias_pd_npb_drain_kept (schematic and layout)
+     - the drain switch of xnpb left out of the bias block, in the schematic
+       and the drawing alike, so LVS matches. In sleep iref keeps pulling
+       about 10 uA from vdd through the pbias pull-up
+     - sleep_current
    * - tia_cc_without_rz (schematic)
      - Miller capacitor returned straight to the first-stage output in
        ``spice/tia.spice``

@@ -7,7 +7,9 @@ devices isolates a two-stage Miller transimpedance amplifier of 5.0 kohm (74 dBo
 burst. The switch gates come from a crowbar-free dynamic level shifter after Tang et al.,
 "Integrated Ultrasonic System for Measuring Body-Fat Composition" (ISSCC, paper 11.8, Figure
 11.8.2). At reset a 6-bit SAR clocked at 10 MHz reads a StrongARM comparator on vout against vcm
-and sets a current DAC at the amplifier input, so vout starts centred on vcm.
+and sets a current DAC at the amplifier input, so vout starts centred on vcm. Between frames the
+channel sleeps: cal_sar raises pd, the bias block powers every branch down, the trim code is kept,
+and the channel wakes for the next frame within 3 us.
 
 Every block is a hand-written SPICE subcircuit on the PDK's devices. The calibration logic is
 synthesisable SystemVerilog, simulated with the circuit through ngspice's d_cosim and Icarus, and
@@ -27,9 +29,9 @@ renders pulse-echo records of skin, fat and muscle. The datasheet is doc/datashe
                                  │ sh to vpre  │    ▲   └──────────────┘      │
                                  └─────────────┘    │                         │
      iref ──► bias ── vcm, vpre, nbias, pbias       idac ◄── trim[5:0]   vcm ─┤
-                                                                          ┌───▼──┐
-  clk, rst_n, rx_en ──► cal_sar ◄──────────────── cmp ────────────────────┤ comp │◄── strobe
-                        trim[5:0], strobe, cal_done, rx_gate, hold        └──────┘
+       pd ──► (power-down)                                                ┌───▼──┐
+  clk, rst_n, rx_en, ──► cal_sar ◄─────────────── cmp ────────────────────┤ comp │◄── strobe
+  sleep                 trim[5:0], strobe, cal_done, rx_gate, hold, pd    └──────┘
 ```
 
 | Cell | File | Ports |
@@ -39,14 +41,32 @@ renders pulse-echo records of skin, fat and muscle. The datasheet is doc/datashe
 | tia | spice/tia.spice | in out fb vcm nbias pbias vdd vss |
 | idac | spice/idac.spice | out trim5 trim4 trim3 trim2 trim1 trim0 vcm nbias pbias vdd vss |
 | comp | spice/comp.spice | inp inn strobe out vdd vss |
-| bias | spice/bias.spice | iref vcm vpre nbias pbias vr vr_fb dr dr_fb dm dm_fb vdd vss |
-| cicrx | spice/cicrx.spice | xdcr vout vcm iref rx_gate hold trim5 trim4 trim3 trim2 trim1 trim0 strobe cmp vdd vdd5 vss |
-| cal_sar | rtl/cal_sar.sv | clk rst_n rx_en cmp trim[5:0] strobe cal_done rx_gate hold |
+| bias | spice/bias.spice | iref vcm vpre nbias pbias vr vr_fb dr dr_fb dm dm_fb pd vdd vss |
+| cicrx | spice/cicrx.spice | xdcr vout vcm iref rx_gate hold pd trim5 trim4 trim3 trim2 trim1 trim0 strobe cmp vdd vdd5 vss |
+| cal_sar | rtl/cal_sar.sv | clk rst_n rx_en sleep cmp trim[5:0] strobe cal_done rx_gate hold pd |
 
 The TIA's fb port is the far end of Rf and Cf. The channel ties it to out; the loop testbench
 opens the loop there for Tian's method. In the same way the bias block brings out both ends of
 its three loops (vr and vr_fb at the replica pair's gate, dr and dr_fb and dm and dm_fb at the
 gates of the two boosts), which the channel ties together and the bias loop testbench cuts.
+
+## Sleep mode
+
+| State | pd | rx_gate | hold | strobe | trim |
+|---|---|---|---|---|---|
+| calibrating, after rst_n | 0 | 0 | 1 | six pulses | searching |
+| awake | 0 | rx_en | low after the first rx_en rise | 0 | kept |
+| asleep | 1 | 0 | 1 | 0 | kept |
+| waking, until WAKE_CYCLES (30) after sleep falls | 0 | 0 | 1 | 0 | kept |
+
+sleep passes a two-flop synchroniser, and pd rises on the same clock edge as hold while rx_gate
+falls, so a sleep request during a frame opens the switch at once. A request during the search
+waits for cal_done, and rst_n restarts the calibration whether asleep or not. The clock may stop
+once pd is high and must run again from sleep falling. pd falls on the third rising edge after
+sleep falls, and rx_gate may follow rx_en from the 31st. In pd the bias block opens the drain of
+its pbias reference branch, pulls pbias to vdd and nbias to vss and cuts the vcm divider at its
+vdd end, so the amplifier, the trim DAC and the vpre follower carry no current. vcm discharges
+in sleep and is recharged at every wake.
 
 ## Results
 
@@ -65,35 +85,35 @@ not met or not built yet are listed with their reasons in signoff/pending, which
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | ss_hot_low | Source |
 |---|---|---|---|---|---|---|---|---|
 | transimpedance | >= 71 and <= 77 | dBohm | 73.9 | 74.8 | 75.17 | 72.83 | 72.7 | extracted |
-| bandwidth | >= 10 | MHz | 18.74 | 15.52 | 14.41 | 21.74 | 22.28 | extracted |
-| bandwidth_stretch | >= 14 (stretch) | MHz | 18.74 | 15.52 | 14.41 | 21.74 | 22.28 | extracted |
-| peaking | <= 1 | dB | 0.03021 | 0 | 0 | 0.4104 | 0.3716 | extracted |
-| phase_margin | >= 55 | deg | 71.08 | 78.96 | 75.82 | 63.36 | 64.22 | extracted |
-| noise | <= 12 | pA/rtHz | 6.199 | 5.319 | 6.98 | 7.409 | 7.136 | extracted |
-| noise_stretch | <= 8 (stretch) | pA/rtHz | 6.199 | 5.319 | 6.98 | 7.409 | 7.136 | extracted |
-| recovery | <= 10 | mV | 0.1648 | 0.5076 | 0.6544 | 0.0315 | 0.04422 | extracted |
-| input_low | >= -0.3 | V | 0.2434 | 0.2772 | 0.3018 | 0.2224 | 0.2721 | extracted |
-| input_high | <= 1.98 | V | 0.7725 | 0.7466 | 0.6984 | 0.785 | 0.7463 | extracted |
+| bandwidth | >= 10 | MHz | 18.74 | 15.52 | 14.41 | 21.73 | 22.27 | extracted |
+| bandwidth_stretch | >= 14 (stretch) | MHz | 18.74 | 15.52 | 14.41 | 21.73 | 22.27 | extracted |
+| peaking | <= 1 | dB | 0.03056 | 0 | 0 | 0.4128 | 0.3732 | extracted |
+| phase_margin | >= 55 | deg | 71.06 | 78.93 | 75.78 | 63.32 | 64.19 | extracted |
+| noise | <= 12 | pA/rtHz | 6.2 | 5.32 | 6.982 | 7.413 | 7.138 | extracted |
+| noise_stretch | <= 8 (stretch) | pA/rtHz | 6.2 | 5.32 | 6.982 | 7.413 | 7.138 | extracted |
+| recovery | <= 10 | mV | 0.165 | 0.5089 | 0.655 | 0.03141 | 0.04422 | extracted |
+| input_low | >= -0.3 | V | 0.2422 | 0.276 | 0.3007 | 0.2213 | 0.2707 | extracted |
+| input_high | <= 1.98 | V | 0.7717 | 0.7458 | 0.6976 | 0.7839 | 0.7447 | extracted |
 | cal_cycles | <= 80 | cycles | 43 | 43 | 43 | 43 | 43 | extracted |
-| cal_residual | <= 10 | mV | 5.061 (worst of 20 samples) |  |  |  |  | extracted |
-| cal_residual_corners | <= 10 | mV | 0.0191 | 0.4111 | 0.215 | 0.5018 | 0.3304 | extracted |
-| offset_before_trim | reported | mV | 1.765 (sigma of 20 samples) |  |  |  |  | extracted |
+| cal_residual | <= 10 | mV | 5.203 (worst of 20 samples) |  |  |  |  | extracted |
+| cal_residual_corners | <= 10 | mV | 0.0235 | 0.418 | 0.2079 | 0.4984 | 0.3237 | extracted |
+| offset_before_trim | reported | mV | 1.858 (sigma of 20 samples) |  |  |  |  | extracted |
 | comparator_offset | <= 3 | mV | 1.958 (sigma of 30 samples) |  |  |  |  | extracted |
-| power | <= 6 | mW | 1.341 |  |  |  |  | extracted |
-| startup | <= 20 | us | 4.852 (supply_order=0), 0.0002427 (supply_order=1) | 4.852 (supply_order=0), 0.0002972 (supply_order=1) | 4.852 (supply_order=0), 0.000346 (supply_order=1) | 4.855 (supply_order=0), 0.0001699 (supply_order=1) | 4.853 (supply_order=0), 0.0002779 (supply_order=1) | extracted |
+| power | <= 6 | mW | 1.339 |  |  |  |  | extracted |
+| startup | <= 20 | us | 4.852 (supply_order=0), 0.0001742 (supply_order=1) | 4.852 (supply_order=0), 0.000329 (supply_order=1) | 4.852 (supply_order=0), 0.0002202 (supply_order=1) | 4.855 (supply_order=0), 0.0001802 (supply_order=1) | 4.852 (supply_order=0), 0.0002099 (supply_order=1) | extracted |
 | function_typical | >= 71 and <= 77 | dBohm | 73.81 |  |  |  |  | extracted |
 | function | >= 69 and <= 78 | dBohm | 73.81 | 74.21 | 74.63 | 73.12 | 72.96 | extracted |
-| model_bandwidth | <= 10 | % | 0.4804 | 1.349 | 0.03922 | 4.965 | 3.522 | model, from blocks: extracted |
-| model_boundary | <= 0.2 | mm | 0.00997 | 0.008765 | 0.01112 | 0.01147 | 0.01127 | model, from blocks: extracted |
+| model_bandwidth | <= 10 | % | 0.4874 | 1.345 | 0.03207 | 4.983 | 3.536 | model, from blocks: extracted |
+| model_boundary | <= 0.2 | mm | 0.009971 | 0.008766 | 0.01113 | 0.01148 | 0.01128 | model, from blocks: extracted |
 | logic_bench | <= 0 | count | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | <= 0 | count | 0 |  |  |  |  | RTL in Icarus |
-| logic_setup_slack | >= 0 | ns | 27.46 |  |  |  |  | routed logic, slow and fast Liberty |
-| logic_hold_slack | >= 0 | ns | 0.109 |  |  |  |  | routed logic, slow and fast Liberty |
+| logic_setup_slack | >= 0 | ns | 27.5 |  |  |  |  | routed logic, slow and fast Liberty |
+| logic_hold_slack | >= 0 | ns | 0.147 |  |  |  |  | routed logic, slow and fast Liberty |
 | logic_violations | <= 0 | count | 0 |  |  |  |  | routed logic, slow and fast Liberty |
-| phase_margin_open | >= 45 | deg | 74.43 | 68.05 | 75.94 | 71.97 | 67.29 | extracted |
-| noise_low_supply | <= 12 | pA/rtHz |  |  |  | 7.686 (vdd=1.71 vdd5=4.5) |  | extracted |
-| phase_margin_low_supply | >= 55 | deg |  |  |  | 63.28 (vdd=1.71 vdd5=4.5) |  | extracted |
-| phase_margin_open_low_supply | >= 45 | deg |  |  |  | 73.87 (vdd=1.71 vdd5=4.5) |  | extracted |
+| phase_margin_open | >= 45 | deg | 74.45 | 68.1 | 75.97 | 71.96 | 67.29 | extracted |
+| noise_low_supply | <= 12 | pA/rtHz |  |  |  | 7.692 (vdd=1.71 vdd5=4.5) |  | extracted |
+| phase_margin_low_supply | >= 55 | deg |  |  |  | 63.24 (vdd=1.71 vdd5=4.5) |  | extracted |
+| phase_margin_open_low_supply | >= 45 | deg |  |  |  | 73.88 (vdd=1.71 vdd5=4.5) |  | extracted |
 | switch_ron | <= 100 | ohm | 56.77 | 53.83 | 74.72 | 61.65 | 74.72 | extracted |
 | switch_capacitance | <= 500 | fF | 332.4 | 335.1 | 337.2 | 329 | 337.2 | extracted |
 | shifter_delay | <= 5 | ns | 2.061 | 2.299 | 2.684 | 1.93 | 2.683 | extracted |
@@ -110,23 +130,34 @@ not met or not built yet are listed with their reasons in signoff/pending, which
 | shifter_charge | <= 10 | pC | 3.687 | 3.015 | 3.195 | 4.303 | 3.195 | extracted |
 | shifter_static_current | <= 0.1 | uA | 0.0003224 | 0.0004882 | 0.0009554 | 0.00592 | 0.0008068 | extracted |
 | shifter_retention | >= 20 | ms | 2497 | 1249 | 9989 | 9986 | 908.1 | extracted |
-| recovery_after_idle | <= 10 | mV | 0.0001058 (idle=1) | 0.0002455 (idle=1) | 0.0001817 (idle=1) | 0.0003403 (idle=1) | 0.0008193 (idle=1) | extracted |
-| input_high_after_idle | <= 1.98 | V | 0.6345 (idle=1) | 0.5977 (idle=1) | 0.5983 (idle=1) | 0.664 (idle=1) | 0.5921 (idle=1) | extracted |
-| input_low_after_idle | >= -0.3 | V | 0.5902 (idle=1) | 0.5563 (idle=1) | 0.5554 (idle=1) | 0.6123 (idle=1) | 0.524 (idle=1) | extracted |
-| startup_gate_s1 | <= 0.4 | V | 0.07333 (supply_order=0), 0.08779 (supply_order=1) | 0.08443 (supply_order=0), 0.09853 (supply_order=1) | 0.07115 (supply_order=0), 0.08011 (supply_order=1) | 0.06043 (supply_order=0), 0.07129 (supply_order=1) | 0.07207 (supply_order=0), 0.08011 (supply_order=1) | extracted |
-| startup_gate_s2 | <= 0.4 | V | 0.1003 (supply_order=0), 0.2024 (supply_order=1) | 0.1164 (supply_order=0), 0.2113 (supply_order=1) | 0.09612 (supply_order=0), 0.1856 (supply_order=1) | 0.0813 (supply_order=0), 0.1845 (supply_order=1) | 0.09686 (supply_order=0), 0.1856 (supply_order=1) | extracted |
-| startup_input_high | <= 1.98 | V | 0.6867 (supply_order=0), 0.6854 (supply_order=1) | 0.7057 (supply_order=0), 0.7057 (supply_order=1) | 0.6136 (supply_order=0), 0.6136 (supply_order=1) | 0.6546 (supply_order=0), 0.6536 (supply_order=1) | 0.6439 (supply_order=0), 0.6452 (supply_order=1) | extracted |
-| startup_input_low | >= -0.3 | V | -0.0007196 (supply_order=0), 3.729e-19 (supply_order=1) | -0.0008561 (supply_order=0), -1.044e-16 (supply_order=1) | -0.000639 (supply_order=0), -1.44e-18 (supply_order=1) | -0.0005597 (supply_order=0), -4.951e-18 (supply_order=1) | -0.0005987 (supply_order=0), -7.823e-19 (supply_order=1) | extracted |
+| recovery_after_idle | <= 10 | mV | 0.0001049 (idle=1) | 0.0002184 (idle=1) | 0.0001074 (idle=1) | 0.0003946 (idle=1) | 0.000813 (idle=1) | extracted |
+| input_high_after_idle | <= 1.98 | V | 0.6333 (idle=1) | 0.5964 (idle=1) | 0.5973 (idle=1) | 0.663 (idle=1) | 0.5909 (idle=1) | extracted |
+| input_low_after_idle | >= -0.3 | V | 0.5892 (idle=1) | 0.5553 (idle=1) | 0.5544 (idle=1) | 0.6113 (idle=1) | 0.5227 (idle=1) | extracted |
+| sleep_current | <= 1 | uA | 0.1182 |  |  |  |  | extracted |
+| sleep_current_corners | <= 10 | uA | 0.1182 | 0.1044 | 0.1484 | 1.571 | 0.1392 | extracted |
+| sleep_gate_s1 | <= 0.4 | V | 0.000322 | 0.0003323 | 0.0001316 | 0.001083 | 0.0007187 | extracted |
+| sleep_gate_s2 | <= 0.4 | V | 0.0002203 | 0.0001171 | 9.347e-05 | 0.001312 | 0.0002194 | extracted |
+| sleep_input_high | <= 1.98 | V | 0.5281 | 0.5137 | 0.523 | 0.5402 | 0.4892 | extracted |
+| sleep_input_low | >= -0.3 | V | 0.02521 | 0.02066 | 0.0268 | 0.03168 | 0.02741 | extracted |
+| wake_time | <= 3 | us | 2.185 | 2.638 | 2.725 | 1.763 | 1.671 | extracted |
+| recovery_after_wake | <= 10 | mV | 2.955 (wake=1) | 6.955 (wake=1) | 8.146 (wake=1) | 0.8369 (wake=1) | 0.3901 (wake=1) | extracted |
+| input_high_after_wake | <= 1.98 | V | 0.7442 (wake=1) | 0.7417 (wake=1) | 0.6658 (wake=1) | 0.716 (wake=1) | 0.6946 (wake=1) | extracted |
+| input_low_after_wake | >= -0.3 | V | 0.01381 (wake=1) | 0.002452 (wake=1) | 0.04521 (wake=1) | 0.07695 (wake=1) | 0.04582 (wake=1) | extracted |
+| average_power | <= 10 | uW | 8.278 |  |  |  |  | extracted |
+| startup_gate_s1 | <= 0.4 | V | 0.07333 (supply_order=0), 0.0878 (supply_order=1) | 0.08443 (supply_order=0), 0.09835 (supply_order=1) | 0.07115 (supply_order=0), 0.08015 (supply_order=1) | 0.06043 (supply_order=0), 0.07135 (supply_order=1) | 0.07207 (supply_order=0), 0.08004 (supply_order=1) | extracted |
+| startup_gate_s2 | <= 0.4 | V | 0.1003 (supply_order=0), 0.2023 (supply_order=1) | 0.1164 (supply_order=0), 0.2108 (supply_order=1) | 0.09612 (supply_order=0), 0.1855 (supply_order=1) | 0.0813 (supply_order=0), 0.1843 (supply_order=1) | 0.09686 (supply_order=0), 0.1853 (supply_order=1) | extracted |
+| startup_input_high | <= 1.98 | V | 0.6736 (supply_order=0), 0.6744 (supply_order=1) | 0.678 (supply_order=0), 0.6775 (supply_order=1) | 0.5963 (supply_order=0), 0.5961 (supply_order=1) | 0.6463 (supply_order=0), 0.6462 (supply_order=1) | 0.633 (supply_order=0), 0.6322 (supply_order=1) | extracted |
+| startup_input_low | >= -0.3 | V | -0.0007196 (supply_order=0), -1.438e-19 (supply_order=1) | -0.0008561 (supply_order=0), -1.75e-18 (supply_order=1) | -0.000639 (supply_order=0), -1.54e-18 (supply_order=1) | -0.0005597 (supply_order=0), -1.757e-17 (supply_order=1) | -0.0005987 (supply_order=0), 2.334e-18 (supply_order=1) | extracted |
 | dac_monotonic | >= 1 | flag | 1 | 1 | 1 | 1 | 1 | extracted |
 | dac_output_capacitance | <= 300 | fF | 33.01 | 32.19 | 33.48 | 35.04 | 33.97 | extracted |
 | dac_vcm_load | <= 1 | nA | 0 | 0 | 0 | 0 | 0 | extracted |
-| dac_settling | <= 2 | us | 1.23 | 1.009 | 1.186 | 1.076 | 1.139 | extracted |
-| bias_loop_phase_margin | >= 45 | deg | 81 | 82.33 | 83.23 | 80.84 | 80.65 | extracted |
-| bias_boost_phase_margin | >= 45 | deg | 68.96 | 72.2 | 68.99 | 67.89 | 64.55 | extracted |
-| model_noise | <= 10 | % | 4.015 | 3.551 | 2.613 | 2.923 | 5.042 | model, from blocks: extracted |
-| cal_vcm_shift | <= 1 (stretch) | mV | 0.4603 | 0.2361 | 0.3987 | 0.7686 | 0.551 | extracted |
-| precharge_droop | reported | mV | 254.1 | 263.7 | 252.1 | 265.3 | 257.2 | extracted |
-| precharge_step | reported | pC | 0.5499 | 0.6513 | 0.5098 | 0.6117 | 1.142 | extracted |
+| dac_settling | <= 2 | us | 1.238 | 1.01 | 1.196 | 1.072 | 1.136 | extracted |
+| bias_loop_phase_margin | >= 45 | deg | 81 | 82.34 | 83.23 | 80.84 | 80.65 | extracted |
+| bias_boost_phase_margin | >= 45 | deg | 68.89 | 72.15 | 68.93 | 67.87 | 64.47 | extracted |
+| model_noise | <= 10 | % | 4.012 | 3.549 | 2.614 | 2.912 | 5.039 | model, from blocks: extracted |
+| cal_vcm_shift | <= 1 (stretch) | mV | 0.4607 | 0.2362 | 0.3998 | 0.7697 | 0.5525 | extracted |
+| precharge_droop | reported | mV | 253.9 | 263.5 | 252 | 265 | 257.1 | extracted |
+| precharge_step | reported | pC | 0.5496 | 0.6513 | 0.5525 | 0.6114 | 1.141 | extracted |
 <!-- /results -->
 
 In that run every binding row and every project row is met at every corner with all six leaves
@@ -134,10 +165,13 @@ extracted, and so are both stretch rows: the bandwidth is at least 14.4 MHz (ss_
 noise at most 7.4 pA/rtHz (ff_hot), 7.7 pA/rtHz at ff with 1.71 V. The model's bandwidth agrees
 with the channel's ac testbench within 5.0 % (ff_hot) and its noise at 8 MHz with the noise
 testbench within 5.0 % (ss_hot_low), and its echo records place the fat-muscle boundary within
-0.012 mm. The routed calibration logic keeps 27.5 ns of setup and 0.11 ns of hold slack with no
-violation. Every planted fault is caught, and the verdict is SIGNOFF PASS. signoff/pending holds
-only the reference distribution of the seven-channel array, which is not built yet. The plot
-below is the echo testbench's record at tt from the same run (doc/echo_tt.png, written by
+0.012 mm. The routed calibration logic keeps 27.5 ns of setup and 0.15 ns of hold slack with no
+violation. Asleep, the channel draws 0.12 uA at tt and at most 1.57 uA (ff_hot), it wakes within
+2.73 us (ss_hot), the first frame after waking recovers within 8.2 mV (ss_hot), and the analog
+part averages 8.3 uW at 200 frames a second. Every planted fault is caught, and the verdict is
+SIGNOFF PASS. signoff/pending holds only the parts of the later work that are not built yet: the
+channel macro and the reference distribution of the seven-channel array. The plot below is the
+echo testbench's record at tt from the same run (doc/echo_tt.png, written by
 scripts/plot_echo.py): the calibration ends at 4.45 us, and the lower panel is the echo frame
 less the reference frame. doc/datasheet.rst has the curves of this run.
 
@@ -162,7 +196,7 @@ the SKY130 PDK under $PDK_ROOT), two commands do all set-up themselves:
 | `make echo` | builds the logic, runs one calibration and an echo frame at the typical corner, and writes build/echo_tt.png |
 | `make test` | runs the logic's self-checking testbench and reset test, and the tests of the model, the flow's report reader and the measurement scripts |
 | `make layout` | builds the GDS of every drawn leaf in build/layout from its Magic script |
-| `bash flow/run.sh` | takes rtl/cal_sar.sv through the stock OpenROAD flow on sky130hd at the slow and fast corners, in build/flow |
+| `bash flow/run.sh` | takes rtl/cal_sar.sv through the stock OpenROAD flow on sky130hd at the slow and fast corners, in build/flow, and prints the slack of each corner and the logic's leakage and power at 10 MHz |
 
 `make signoff` runs `signoff run` on every configuration in signoff/, and `bash .ci/run` does what
 CI does. Three longer runs stay outside CI and write their tables, misses too, into doc/verification.rst: `make crossings`
