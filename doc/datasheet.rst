@@ -499,6 +499,10 @@ corners named.
      - 10 uW
      - avg_power at tt
 
+The average-power testbench keeps iref off in sleep, as the wake testbench
+does, and reads 0.014 uW asleep. With iref still flowing the sleep
+testbench reads 0.12 uA, which would add about 0.2 uW to the average.
+
 The calibration logic draws 1.79 uW of leakage with its clock stopped and
 44.9 uW clocked at 10 MHz, the higher of the routed logic's slow and fast
 corners in the flow testbench of the same run, because the flow has no
