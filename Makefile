@@ -68,7 +68,7 @@ datasheet-plots: $(VENV)/ready
 
 # runs outside ci, recorded with their command in doc/verification.rst, misses too
 CROSSINGS := signoff/crossings/cicrx.toml
-CROSSING_BENCHES := ac loop noise burst ron shifter dac cal bias_loop
+CROSSING_BENCHES := ac loop noise burst ron shifter dac cal bias_loop sleep wake
 CROSSING_NAMES := ss_cold_low ss_hot_low ff_hot_high ff_low_supply ff_low_supply_dac ff_low_supply_switch ff_cold
 CROSSING_AT_ss_cold_low := --corner ss_cold_low
 CROSSING_AT_ss_hot_low := --corner ss_hot_low
@@ -93,10 +93,12 @@ crossing_benches = $(or $(CROSSING_BENCHES_$(1)),$(CROSSING_BENCHES))
 crossing_run = signoff sim $(CROSSINGS) $(call crossing_benches,$(1)) $(CROSSING_AT_$(1)) --samples 0 -j 6 --out $(BUILD)/crossings/$(1)
 MISMATCH_RUN := signoff sim signoff/cicrx.toml cal comp --corner ss_cold,ff_hot -j 8 --out $(BUILD)/mismatch
 
+# every crossing runs and is recorded, misses too, and the target fails after the record if any missed
 crossings: $(VENV)/ready rtl layout
-	$(foreach name,$(CROSSING_NAMES),$(call crossing_run,$(name)) &&) true
+	status=0; $(foreach name,$(CROSSING_NAMES),$(call crossing_run,$(name)) || status=1;) \
 	$(PYTHON) scripts/record_runs.py --section crossings $(foreach name,$(CROSSING_NAMES),\
-	  --run "$(CROSSING_TITLE_$(name))" "$(call crossing_run,$(name))" $(BUILD)/crossings/$(name)/spec/table.md)
+	  --run "$(CROSSING_TITLE_$(name))" "$(call crossing_run,$(name))" $(BUILD)/crossings/$(name)/spec/table.md) \
+	  && exit $$status
 
 mismatch: $(VENV)/ready rtl layout
 	$(MISMATCH_RUN)

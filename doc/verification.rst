@@ -260,9 +260,11 @@ with the passives high are corners of ``signoff/crossings/cicrx.toml``, which
 includes the channel's configuration. Fast and hot at low supply and fast and
 cold are ff_hot with its supply or temperature changed. The switch and DAC
 testbenches have only one of the two supplies, so each takes its low supply
-in a run of its own. Each table gives, for every row, the worst value over
-that run and whether it was met, as signoff wrote it. Every leaf is
-extracted in every one of these runs.
+in a run of its own. The sleep and wake testbenches run at every crossing
+with both supplies, and the burst testbench runs there in every form that a
+row asks for, the first frame after waking included. Each table gives, for
+every row, the worst value over that run and whether it was met, as signoff
+wrote it. Every leaf is extracted in every one of these runs.
 
 .. begin crossings
 

@@ -274,21 +274,22 @@ strap [lead xnbdn 1 0] $y $n_top
 # vcm divider: nine segments between two dummies, joined alternately below and above
 set x_div 94.7
 set y_res 1.0
-res res_high_po_1p41 rdiv $x_div $y_res 43.32 11
+set div_half [expr {28.16 / 2.0}]
+res res_high_po_1p41 rdiv $x_div $y_res [expr {2.0 * $div_half}] 11
 proc div_col {i} {expr {$::x_div + ($i - 5) * 1.89}}
-set div_top [expr {$y_res + 21.605}]
-set div_bottom [expr {$y_res - 23.71}]
+set div_top [expr {$y_res + $div_half - 0.055}]
+set div_bottom [expr {$y_res - $div_half - 2.05}]
 foreach {i side} {1 b 2 t 3 b 4 t 5 b 6 t 7 b 8 t} {
     set y [expr {$side eq "t" ? $div_top : $div_bottom}]
     rect metal1 [expr {[div_col $i] - 0.655}] $y [expr {[div_col [expr {$i + 1}]] + 0.655}] [expr {$y + 2.105}]
 }
 set x1 [expr {$x_div - 10.805}]
 set x2 [expr {$x_div + 10.805}]
-foreach y [list [expr {$y_res + 21.58}] [expr {$y_res - 23.74}]] {
+foreach y [list [expr {$y_res + $div_half - 0.08}] [expr {$y_res - $div_half - 2.08}]] {
     rect locali $x1 $y [expr {[div_col 0] + 0.705}] [expr {$y + 2.16}]
     rect locali [expr {[div_col 10] - 0.705}] $y $x2 [expr {$y + 2.16}]
 }
-rect locali [expr {[div_col 9] - 0.705}] [expr {$y_res - 23.74}] $x2 [expr {$y_res - 21.58}]
+rect locali [expr {[div_col 9] - 0.705}] [expr {$y_res - $div_half - 2.08}] $x2 [expr {$y_res - $div_half + 0.08}]
 
 # drain resistors between two dummies: rr2 | rr1 | rm, rr2 and rr1 joined below
 set x_rr 110.6
@@ -332,7 +333,7 @@ rect metal2 [expr {$x1 - 0.15}] [expr {$y_vtop - 0.15}] [expr {$x2 + 0.15}] [exp
 
 # vss: both resistor rings to the n ring's bottom strap
 set y_vss [expr {$n_bottom - 2.2}]
-foreach {x y} [list $x_div [expr {$y_res - 24.39}] $x_rr [expr {$y_res - 23.265}]] {
+foreach {x y} [list $x_div [expr {$y_res - $div_half - 2.73}] $x_rr [expr {$y_res - 23.265}]] {
     via viali [expr {$x - 2.0}] $y [expr {$x + 2.0}] [expr {$y + 0.17}]
     rect metal1 [expr {$x - 0.5}] [expr {$y_vss - 0.3}] [expr {$x + 0.5}] [expr {$y + 0.17}]
 }

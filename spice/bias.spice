@@ -29,21 +29,23 @@ xnpbs pbias pd_n npb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xpbup pbias pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbdn nbias pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vcm divider, nine 10 kohm segments for 20 uA
-* cut at its vdd end in power-down; the switch's 0.2 kohm lowers vcm by about 1 mV
+* vcm divider, nine 6.5 kohm segments for 31 uA
+* vcm drains to 0 V in power-down, and every wake recharges the filter through the divider,
+* which 10 kohm segments made 2.8 us long at ff with the passives high against 3 us
+* cut at its vdd end in power-down; the switch's 0.2 kohm lowers vcm by about 1.6 mV
 xvcut vtop pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xrv1 vtop v1 vss sky130_fd_pr__res_high_po_1p41 l=43.32
-xrv2 v1 v2 vss sky130_fd_pr__res_high_po_1p41 l=43.32
-xrv3 v2 v3 vss sky130_fd_pr__res_high_po_1p41 l=43.32
-xrv4 v3 v4 vss sky130_fd_pr__res_high_po_1p41 l=43.32
-xrv5 v4 v5 vss sky130_fd_pr__res_high_po_1p41 l=43.32
-xrv6 v5 vcm vss sky130_fd_pr__res_high_po_1p41 l=43.32
-xrv7 vcm v7 vss sky130_fd_pr__res_high_po_1p41 l=43.32
-xrv8 v7 v8 vss sky130_fd_pr__res_high_po_1p41 l=43.32
-xrv9 v8 vss vss sky130_fd_pr__res_high_po_1p41 l=43.32
+xrv1 vtop v1 vss sky130_fd_pr__res_high_po_1p41 l=28.16
+xrv2 v1 v2 vss sky130_fd_pr__res_high_po_1p41 l=28.16
+xrv3 v2 v3 vss sky130_fd_pr__res_high_po_1p41 l=28.16
+xrv4 v3 v4 vss sky130_fd_pr__res_high_po_1p41 l=28.16
+xrv5 v4 v5 vss sky130_fd_pr__res_high_po_1p41 l=28.16
+xrv6 v5 vcm vss sky130_fd_pr__res_high_po_1p41 l=28.16
+xrv7 vcm v7 vss sky130_fd_pr__res_high_po_1p41 l=28.16
+xrv8 v7 v8 vss sky130_fd_pr__res_high_po_1p41 l=28.16
+xrv9 v8 vss vss sky130_fd_pr__res_high_po_1p41 l=28.16
 
-* vcm filter, 20 pF in sixteen units against the 20 kohm of the divider, a 400 kHz pole
-* and 0.4 us settling
+* vcm filter, 20 pF in sixteen units against the 13 kohm of the divider, a 610 kHz pole
+* that keeps the divider's noise at 8 MHz near 1.1 nV/rtHz
 xcv vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
 
 * replica amplifier, nmos lvt pair for headroom at 0.6 V
