@@ -233,8 +233,8 @@ analysis.
    * - Peaking
      - C0 17.5 pF, 1 pF load
      - 0
-     - 0.03056
-     - 0.4128
+     - 0.03064
+     - 0.4135
      - dB
      - <= 1
      - extracted
@@ -248,41 +248,41 @@ analysis.
      - extracted
    * - Loop phase margin, switch open
      - ..
-     - 67.29
+     - 67.3
      - 74.45
-     - 75.97
+     - 75.98
      - deg
      - >= 45
      - extracted
    * - Input current noise at 8 MHz
      - estimate from .noise
-     - 5.32
-     - 6.2
-     - 7.413
+     - 5.338
+     - 6.225
+     - 7.449
      - pA/rtHz
      - <= 12
      - extracted
    * - Output error 300 ns after the burst
      - two 8 MHz cycles, 0 to 5 V
-     - 0.03141
-     - 0.165
-     - 0.655
+     - 0.03289
+     - 0.1664
+     - 0.6572
      - mV
      - <= 10
      - extracted
    * - Lowest tia_in during a frame
      - ..
-     - 0.2213
-     - 0.2422
-     - 0.3007
+     - 0.2208
+     - 0.2416
+     - 0.3001
      - V
      - >= -0.3
      - extracted
    * - Highest tia_in during a frame
      - ..
-     - 0.6976
-     - 0.7717
-     - 0.7839
+     - 0.697
+     - 0.7712
+     - 0.7832
      - V
      - <= 1.98
      - extracted
@@ -296,17 +296,17 @@ analysis.
      - extracted
    * - Output offset after calibration
      - nominal devices
-     - 0.0235
-     - 0.0235
-     - 0.4984
+     - 0.0236
+     - 0.0236
+     - 0.5028
      - mV
      - <= 10
      - extracted
    * - Power
      - one frame at mid-code
-     - 1.339
-     - 1.339
-     - 1.339
+     - 1.357
+     - 1.357
+     - 1.357
      - mW
      - <= 6
      - extracted
@@ -352,17 +352,17 @@ analysis.
      - extracted
    * - Model bandwidth error
      - against the ac testbench
-     - 0.03207
-     - 0.4874
-     - 4.983
+     - 0.0245
+     - 0.4971
+     - 5
      - %
      - <= 10
      - model, from blocks: extracted
    * - Model boundary error
      - fat 2 to 20 mm
-     - 0.008766
-     - 0.009971
-     - 0.01148
+     - 0.008904
+     - 0.01013
+     - 0.01166
      - mm
      - <= 0.2
      - model, from blocks: extracted
@@ -475,27 +475,27 @@ corners named.
      - Limit
      - Testbench
    * - Sleep current, vdd and vdd5, after 20 us asleep
-     - 0.12 uA at tt, 1.57 uA at ff_hot
+     - 0.12 uA at tt, 1.60 uA at ff_hot
      - 1 uA at tt, 10 uA at every corner
      - sleep, with iref still flowing
    * - Wake time, sleep falling to vout within 10 mV of its awake value
-     - 1.67 to 2.72 us (ss_hot)
+     - 1.37 to 1.75 us (ss_cold)
      - 3 us
      - wake, from the channel asleep with iref off
    * - Recovery of the first frame, rx_gate rising 3 us after sleep falls
-     - at most 8.1 mV (ss_hot)
+     - at most 0.48 mV (ss_cold)
      - 10 mV
      - burst with wake = 1
    * - Energy of one wake, 3 us
-     - 1.79 nJ
+     - 1.84 nJ
      -
      - avg_power at tt
    * - Energy of one frame, 30 us
-     - 39.5 nJ
+     - 40.1 nJ
      -
      - avg_power at tt
    * - Analog power at 200 frames a second
-     - 8.28 uW
+     - 8.40 uW
      - 10 uW
      - avg_power at tt
 
@@ -507,7 +507,7 @@ The calibration logic draws 1.79 uW of leakage with its clock stopped and
 44.9 uW clocked at 10 MHz, the higher of the routed logic's slow and fast
 corners in the flow testbench of the same run, because the flow has no
 typical corner. Clocked for 33 us of every 5 ms, the logic adds 2.07 uW at
-200 frames a second, so the channel with its logic averages 10.35 uW there.
+200 frames a second, so the channel with its logic averages 10.47 uW there.
 The curve below is drawn by ``scripts/plot_modes.py`` from these figures of
 the avg_power and flow testbenches of that run; it checks its own analog
 figure against the testbench's at 200 frames a second.

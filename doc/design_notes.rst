@@ -453,28 +453,37 @@ Reference current drawn from vdd in sleep
    which may keep flowing while the channel sleeps, and sinks its 10 uA
    from vdd through the pull-up. An NMOS in series with xnpb's drain, gated
    by pd_n, opens the branch, and the channel draws 0.12 uA asleep at tt and
-   1.57 uA at ff_hot. The planted fault bias_pd_npb_drain_kept takes the
-   switch out of the schematic and the drawing again. On a copy of the
-   project with its patch applied, the sleep testbench reads 9.95 uA at tt
-   against the 1 uA budget.
+   1.60 uA at ff_hot. The planted fault bias_pd_npb_drain_kept takes the
+   switch out of the schematic and the drawing again, and with it the
+   sign-off run's fault check reads 9.95 uA at tt against the 1 uA budget.
 
-vcm one millivolt lower
-   The PMOS that cuts the vcm divider at its vdd end adds its on-resistance
-   to the top segment. At w = 20 um it lowers vcm by about 1 mV: the bias
-   block testbench of ``signoff/bias.toml`` reads vcm_error_mv of 1.06 to
-   1.10 mV over the corners, where it read 0.0003 to 0.08 mV before.
-
-Wake set by the vcm filter
+Wake too close to 3 us at ff with the passives high
    In sleep the divider is open at its vdd end and vcm drains to 0 V through
    the lower three segments, so every wake recharges the 20 pF filter
-   through the divider's 20 kohm. With the 300 ns of the logic's
-   synchroniser, vout is within 10 mV of its awake value 2.18 us after sleep
-   falls at tt and 2.72 us at ss_hot, where the resistors and MIM units are
-   high, against 3 us. The first frame after waking starts while vout still
-   follows the last millivolts of vcm, so its recovery reads 8.1 mV at
-   ss_hot against 0.4 mV at ff_hot. Both rows are met, and these two are
-   the smallest margins of the sleep mode. A faster recharge would need a
-   timed pre-charge of vcm at wake, which the bias block does not have.
+   through the divider. With the divider of 20 kohm (nine 10 kohm
+   segments) and the 300 ns of the logic's synchroniser, vout came within
+   10 mV of its awake value 2.72 us after sleep fell at ss_hot in the first
+   sign-off run with the sleep mode, and 2.83 us at ff, 1.89 V, 85 C with
+   the passives high in its crossing run, where vcm also has the largest
+   step. The first frame after waking then started while vout still
+   followed the last millivolts of vcm, and recovered within 8.1 mV at
+   ss_hot and 9.5 mV at that crossing, against 10 mV. The segments were cut
+   from 43.32 to 28.16 um (6.5 kohm, 31 uA), which gives the filter a time
+   constant of about 0.26 us. In the sign-off run behind the README's results table
+   the wake takes 1.37 to 1.75 us over the corners (ss_cold the slowest),
+   and the first frame recovers within 0.48 mV. The divider costs about
+   20 uW more in operation (power testbench, 1.357 against 1.339 mW at tt),
+   and its noise at 8 MHz rises from about 0.9 to 1.1 nV/rtHz by
+   calculation, because the filter pole moves up with the lower resistance.
+   The channel's noise at ff_hot went from 7.41 to 7.45 pA/rtHz (noise
+   testbench, both sign-off runs).
+
+vcm lower by the cut switch
+   The PMOS that cuts the divider at its vdd end adds its on-resistance to
+   the top segment. At w = 20 um it lowers vcm by about 1.6 mV: the bias
+   block testbench of ``signoff/bias.toml`` reads vcm_error_mv of 1.53 to
+   1.67 mV over the corners, where it read 0.0003 to 0.08 mV before the
+   power-down.
 
 Gate rows read the closing switch
    The first sleep testbench took g_s1 and g_s2 from the edge where pd

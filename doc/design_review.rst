@@ -287,7 +287,7 @@ not built yet and is listed in ``signoff/pending``.
        about 10 uA asleep at tt against 1 uA.
      - high
      - pd opens xnpb's drain through an NMOS switch. No branch from vdd
-       carries current in power-down: 0.12 uA at tt and at most 1.57 uA
+       carries current in power-down: 0.12 uA at tt and at most 1.60 uA
        (ff_hot) asleep with iref still flowing.
      - rows sleep_current (tt) and sleep_current_corners; planted fault
        bias_pd_npb_drain_kept, caught by sleep_current
@@ -298,8 +298,11 @@ not built yet and is listed in ``signoff/pending``.
      - high
      - vcm and the follower's vg are recharged at every wake. The wake
        testbench starts from the operating point of the channel asleep with
-       iref off, and WAKE_CYCLES is 30. The wake takes 1.67 to 2.72 us
-       (ss_hot), and the first frame after it recovers within 8.1 mV.
+       iref off, and WAKE_CYCLES is 30. The vcm divider was brought to
+       6.5 kohm segments once the first runs gave 2.72 us at ss_hot and
+       2.83 us at the high-passive crossing. The wake now takes 1.37 to
+       1.75 us (ss_cold), and the first frame after it recovers within
+       0.48 mV.
      - rows wake_time, recovery_after_wake, input_high_after_wake and
        input_low_after_wake at every corner
    * - E3
@@ -312,7 +315,7 @@ not built yet and is listed in ``signoff/pending``.
        runs again. The logic's leakage and its power at 10 MHz come from the
        flow's power report and are added to the analog average in the
        datasheet.
-     - row logic_bench; row average_power (analog, 8.28 uW at tt); the flow
+     - row logic_bench; row average_power (analog, 8.40 uW at tt); the flow
        testbench's power_leakage_uw and power_total_uw
    * - E4
      - irefdist keeps feeding every channel's iref from vdd in sleep, and

@@ -87,33 +87,33 @@ not met or not built yet are listed with their reasons in signoff/pending, which
 | transimpedance | >= 71 and <= 77 | dBohm | 73.9 | 74.8 | 75.17 | 72.83 | 72.7 | extracted |
 | bandwidth | >= 10 | MHz | 18.74 | 15.52 | 14.41 | 21.73 | 22.27 | extracted |
 | bandwidth_stretch | >= 14 (stretch) | MHz | 18.74 | 15.52 | 14.41 | 21.73 | 22.27 | extracted |
-| peaking | <= 1 | dB | 0.03056 | 0 | 0 | 0.4128 | 0.3732 | extracted |
+| peaking | <= 1 | dB | 0.03064 | 0 | 0 | 0.4135 | 0.3735 | extracted |
 | phase_margin | >= 55 | deg | 71.06 | 78.93 | 75.78 | 63.32 | 64.19 | extracted |
-| noise | <= 12 | pA/rtHz | 6.2 | 5.32 | 6.982 | 7.413 | 7.138 | extracted |
-| noise_stretch | <= 8 (stretch) | pA/rtHz | 6.2 | 5.32 | 6.982 | 7.413 | 7.138 | extracted |
-| recovery | <= 10 | mV | 0.165 | 0.5089 | 0.655 | 0.03141 | 0.04422 | extracted |
-| input_low | >= -0.3 | V | 0.2422 | 0.276 | 0.3007 | 0.2213 | 0.2707 | extracted |
-| input_high | <= 1.98 | V | 0.7717 | 0.7458 | 0.6976 | 0.7839 | 0.7447 | extracted |
+| noise | <= 12 | pA/rtHz | 6.225 | 5.338 | 7.002 | 7.449 | 7.175 | extracted |
+| noise_stretch | <= 8 (stretch) | pA/rtHz | 6.225 | 5.338 | 7.002 | 7.449 | 7.175 | extracted |
+| recovery | <= 10 | mV | 0.1664 | 0.5099 | 0.6572 | 0.03289 | 0.04647 | extracted |
+| input_low | >= -0.3 | V | 0.2416 | 0.2754 | 0.3001 | 0.2208 | 0.27 | extracted |
+| input_high | <= 1.98 | V | 0.7712 | 0.7452 | 0.697 | 0.7832 | 0.744 | extracted |
 | cal_cycles | <= 80 | cycles | 43 | 43 | 43 | 43 | 43 | extracted |
-| cal_residual | <= 10 | mV | 5.203 (worst of 20 samples) |  |  |  |  | extracted |
-| cal_residual_corners | <= 10 | mV | 0.0235 | 0.418 | 0.2079 | 0.4984 | 0.3237 | extracted |
-| offset_before_trim | reported | mV | 1.858 (sigma of 20 samples) |  |  |  |  | extracted |
+| cal_residual | <= 10 | mV | 5.209 (worst of 20 samples) |  |  |  |  | extracted |
+| cal_residual_corners | <= 10 | mV | 0.0236 | 0.4191 | 0.2085 | 0.5028 | 0.3245 | extracted |
+| offset_before_trim | reported | mV | 1.812 (sigma of 20 samples) |  |  |  |  | extracted |
 | comparator_offset | <= 3 | mV | 1.958 (sigma of 30 samples) |  |  |  |  | extracted |
-| power | <= 6 | mW | 1.339 |  |  |  |  | extracted |
-| startup | <= 20 | us | 4.852 (supply_order=0), 0.0001742 (supply_order=1) | 4.852 (supply_order=0), 0.000329 (supply_order=1) | 4.852 (supply_order=0), 0.0002202 (supply_order=1) | 4.855 (supply_order=0), 0.0001802 (supply_order=1) | 4.852 (supply_order=0), 0.0002099 (supply_order=1) | extracted |
+| power | <= 6 | mW | 1.357 |  |  |  |  | extracted |
+| startup | <= 20 | us | 4.852 (supply_order=0), 0.0002612 (supply_order=1) | 4.852 (supply_order=0), 0.0002107 (supply_order=1) | 4.852 (supply_order=0), 0.0002548 (supply_order=1) | 4.854 (supply_order=0), 0.0002354 (supply_order=1) | 4.852 (supply_order=0), 0.0003218 (supply_order=1) | extracted |
 | function_typical | >= 71 and <= 77 | dBohm | 73.81 |  |  |  |  | extracted |
 | function | >= 69 and <= 78 | dBohm | 73.81 | 74.21 | 74.63 | 73.12 | 72.96 | extracted |
-| model_bandwidth | <= 10 | % | 0.4874 | 1.345 | 0.03207 | 4.983 | 3.536 | model, from blocks: extracted |
-| model_boundary | <= 0.2 | mm | 0.009971 | 0.008766 | 0.01113 | 0.01148 | 0.01128 | model, from blocks: extracted |
+| model_bandwidth | <= 10 | % | 0.4971 | 1.343 | 0.0245 | 5 | 3.545 | model, from blocks: extracted |
+| model_boundary | <= 0.2 | mm | 0.01013 | 0.008904 | 0.01132 | 0.01166 | 0.01145 | model, from blocks: extracted |
 | logic_bench | <= 0 | count | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | <= 0 | count | 0 |  |  |  |  | RTL in Icarus |
 | logic_setup_slack | >= 0 | ns | 27.5 |  |  |  |  | routed logic, slow and fast Liberty |
 | logic_hold_slack | >= 0 | ns | 0.147 |  |  |  |  | routed logic, slow and fast Liberty |
 | logic_violations | <= 0 | count | 0 |  |  |  |  | routed logic, slow and fast Liberty |
-| phase_margin_open | >= 45 | deg | 74.45 | 68.1 | 75.97 | 71.96 | 67.29 | extracted |
-| noise_low_supply | <= 12 | pA/rtHz |  |  |  | 7.692 (vdd=1.71 vdd5=4.5) |  | extracted |
-| phase_margin_low_supply | >= 55 | deg |  |  |  | 63.24 (vdd=1.71 vdd5=4.5) |  | extracted |
-| phase_margin_open_low_supply | >= 45 | deg |  |  |  | 73.88 (vdd=1.71 vdd5=4.5) |  | extracted |
+| phase_margin_open | >= 45 | deg | 74.45 | 68.11 | 75.98 | 71.98 | 67.3 | extracted |
+| noise_low_supply | <= 12 | pA/rtHz |  |  |  | 7.73 (vdd=1.71 vdd5=4.5) |  | extracted |
+| phase_margin_low_supply | >= 55 | deg |  |  |  | 63.23 (vdd=1.71 vdd5=4.5) |  | extracted |
+| phase_margin_open_low_supply | >= 45 | deg |  |  |  | 73.9 (vdd=1.71 vdd5=4.5) |  | extracted |
 | switch_ron | <= 100 | ohm | 56.77 | 53.83 | 74.72 | 61.65 | 74.72 | extracted |
 | switch_capacitance | <= 500 | fF | 332.4 | 335.1 | 337.2 | 329 | 337.2 | extracted |
 | shifter_delay | <= 5 | ns | 2.061 | 2.299 | 2.684 | 1.93 | 2.683 | extracted |
@@ -130,45 +130,45 @@ not met or not built yet are listed with their reasons in signoff/pending, which
 | shifter_charge | <= 10 | pC | 3.687 | 3.015 | 3.195 | 4.303 | 3.195 | extracted |
 | shifter_static_current | <= 0.1 | uA | 0.0003224 | 0.0004882 | 0.0009554 | 0.00592 | 0.0008068 | extracted |
 | shifter_retention | >= 20 | ms | 2497 | 1249 | 9989 | 9986 | 908.1 | extracted |
-| recovery_after_idle | <= 10 | mV | 0.0001049 (idle=1) | 0.0002184 (idle=1) | 0.0001074 (idle=1) | 0.0003946 (idle=1) | 0.000813 (idle=1) | extracted |
-| input_high_after_idle | <= 1.98 | V | 0.6333 (idle=1) | 0.5964 (idle=1) | 0.5973 (idle=1) | 0.663 (idle=1) | 0.5909 (idle=1) | extracted |
-| input_low_after_idle | >= -0.3 | V | 0.5892 (idle=1) | 0.5553 (idle=1) | 0.5544 (idle=1) | 0.6113 (idle=1) | 0.5227 (idle=1) | extracted |
+| recovery_after_idle | <= 10 | mV | 0.0001095 (idle=1) | 0.0002265 (idle=1) | 0.0001224 (idle=1) | 0.0004453 (idle=1) | 0.0009241 (idle=1) | extracted |
+| input_high_after_idle | <= 1.98 | V | 0.6328 (idle=1) | 0.5958 (idle=1) | 0.5968 (idle=1) | 0.6624 (idle=1) | 0.5902 (idle=1) | extracted |
+| input_low_after_idle | >= -0.3 | V | 0.5886 (idle=1) | 0.5548 (idle=1) | 0.5539 (idle=1) | 0.6107 (idle=1) | 0.5221 (idle=1) | extracted |
 | sleep_current | <= 1 | uA | 0.1182 |  |  |  |  | extracted |
-| sleep_current_corners | <= 10 | uA | 0.1182 | 0.1044 | 0.1484 | 1.571 | 0.1392 | extracted |
-| sleep_gate_s1 | <= 0.4 | V | 0.000322 | 0.0003323 | 0.0001316 | 0.001083 | 0.0007187 | extracted |
-| sleep_gate_s2 | <= 0.4 | V | 0.0002203 | 0.0001171 | 9.347e-05 | 0.001312 | 0.0002194 | extracted |
-| sleep_input_high | <= 1.98 | V | 0.5281 | 0.5137 | 0.523 | 0.5402 | 0.4892 | extracted |
-| sleep_input_low | >= -0.3 | V | 0.02521 | 0.02066 | 0.0268 | 0.03168 | 0.02741 | extracted |
-| wake_time | <= 3 | us | 2.185 | 2.638 | 2.725 | 1.763 | 1.671 | extracted |
-| recovery_after_wake | <= 10 | mV | 2.955 (wake=1) | 6.955 (wake=1) | 8.146 (wake=1) | 0.8369 (wake=1) | 0.3901 (wake=1) | extracted |
-| input_high_after_wake | <= 1.98 | V | 0.7442 (wake=1) | 0.7417 (wake=1) | 0.6658 (wake=1) | 0.716 (wake=1) | 0.6946 (wake=1) | extracted |
-| input_low_after_wake | >= -0.3 | V | 0.01381 (wake=1) | 0.002452 (wake=1) | 0.04521 (wake=1) | 0.07695 (wake=1) | 0.04582 (wake=1) | extracted |
-| average_power | <= 10 | uW | 8.278 |  |  |  |  | extracted |
-| startup_gate_s1 | <= 0.4 | V | 0.07333 (supply_order=0), 0.0878 (supply_order=1) | 0.08443 (supply_order=0), 0.09835 (supply_order=1) | 0.07115 (supply_order=0), 0.08015 (supply_order=1) | 0.06043 (supply_order=0), 0.07135 (supply_order=1) | 0.07207 (supply_order=0), 0.08004 (supply_order=1) | extracted |
-| startup_gate_s2 | <= 0.4 | V | 0.1003 (supply_order=0), 0.2023 (supply_order=1) | 0.1164 (supply_order=0), 0.2108 (supply_order=1) | 0.09612 (supply_order=0), 0.1855 (supply_order=1) | 0.0813 (supply_order=0), 0.1843 (supply_order=1) | 0.09686 (supply_order=0), 0.1853 (supply_order=1) | extracted |
-| startup_input_high | <= 1.98 | V | 0.6736 (supply_order=0), 0.6744 (supply_order=1) | 0.678 (supply_order=0), 0.6775 (supply_order=1) | 0.5963 (supply_order=0), 0.5961 (supply_order=1) | 0.6463 (supply_order=0), 0.6462 (supply_order=1) | 0.633 (supply_order=0), 0.6322 (supply_order=1) | extracted |
-| startup_input_low | >= -0.3 | V | -0.0007196 (supply_order=0), -1.438e-19 (supply_order=1) | -0.0008561 (supply_order=0), -1.75e-18 (supply_order=1) | -0.000639 (supply_order=0), -1.54e-18 (supply_order=1) | -0.0005597 (supply_order=0), -1.757e-17 (supply_order=1) | -0.0005987 (supply_order=0), 2.334e-18 (supply_order=1) | extracted |
+| sleep_current_corners | <= 10 | uA | 0.1182 | 0.1043 | 0.1483 | 1.596 | 0.1392 | extracted |
+| sleep_gate_s1 | <= 0.4 | V | 0.0001128 | 0.0004308 | 9.834e-05 | 5.634e-05 | 0.0004108 | extracted |
+| sleep_gate_s2 | <= 0.4 | V | 0.0003246 | 0.000111 | 8.152e-05 | 0.0004576 | 0.0002927 | extracted |
+| sleep_input_high | <= 1.98 | V | 0.4976 | 0.4895 | 0.4956 | 0.4929 | 0.4515 | extracted |
+| sleep_input_low | >= -0.3 | V | 0.02453 | 0.0205 | 0.02577 | 0.03043 | 0.02656 | extracted |
+| wake_time | <= 3 | us | 1.487 | 1.752 | 1.698 | 1.37 | 1.496 | extracted |
+| recovery_after_wake | <= 10 | mV | 0.03712 (wake=1) | 0.4823 (wake=1) | 0.1775 (wake=1) | 0.08658 (wake=1) | 0.1519 (wake=1) | extracted |
+| input_high_after_wake | <= 1.98 | V | 0.807 (wake=1) | 0.8034 (wake=1) | 0.75 (wake=1) | 0.7805 (wake=1) | 0.7544 (wake=1) | extracted |
+| input_low_after_wake | >= -0.3 | V | 0.0143 (wake=1) | 0.00289 (wake=1) | 0.04566 (wake=1) | 0.07743 (wake=1) | 0.04627 (wake=1) | extracted |
+| average_power | <= 10 | uW | 8.397 |  |  |  |  | extracted |
+| startup_gate_s1 | <= 0.4 | V | 0.07333 (supply_order=0), 0.08781 (supply_order=1) | 0.08443 (supply_order=0), 0.09859 (supply_order=1) | 0.07115 (supply_order=0), 0.08011 (supply_order=1) | 0.06043 (supply_order=0), 0.07122 (supply_order=1) | 0.07207 (supply_order=0), 0.08002 (supply_order=1) | extracted |
+| startup_gate_s2 | <= 0.4 | V | 0.1003 (supply_order=0), 0.2022 (supply_order=1) | 0.1164 (supply_order=0), 0.211 (supply_order=1) | 0.09612 (supply_order=0), 0.1854 (supply_order=1) | 0.0813 (supply_order=0), 0.1841 (supply_order=1) | 0.09686 (supply_order=0), 0.1852 (supply_order=1) | extracted |
+| startup_input_high | <= 1.98 | V | 0.7502 (supply_order=0), 0.7505 (supply_order=1) | 0.7595 (supply_order=0), 0.7601 (supply_order=1) | 0.6873 (supply_order=0), 0.6876 (supply_order=1) | 0.7229 (supply_order=0), 0.7251 (supply_order=1) | 0.7026 (supply_order=0), 0.7035 (supply_order=1) | extracted |
+| startup_input_low | >= -0.3 | V | -0.0007196 (supply_order=0), -6.31e-19 (supply_order=1) | -0.0008561 (supply_order=0), 7.497e-20 (supply_order=1) | -0.000639 (supply_order=0), -4.62e-18 (supply_order=1) | -0.0005597 (supply_order=0), -1.757e-17 (supply_order=1) | -0.0005987 (supply_order=0), -6.481e-19 (supply_order=1) | extracted |
 | dac_monotonic | >= 1 | flag | 1 | 1 | 1 | 1 | 1 | extracted |
 | dac_output_capacitance | <= 300 | fF | 33.01 | 32.19 | 33.48 | 35.04 | 33.97 | extracted |
 | dac_vcm_load | <= 1 | nA | 0 | 0 | 0 | 0 | 0 | extracted |
-| dac_settling | <= 2 | us | 1.238 | 1.01 | 1.196 | 1.072 | 1.136 | extracted |
-| bias_loop_phase_margin | >= 45 | deg | 81 | 82.34 | 83.23 | 80.84 | 80.65 | extracted |
-| bias_boost_phase_margin | >= 45 | deg | 68.89 | 72.15 | 68.93 | 67.87 | 64.47 | extracted |
-| model_noise | <= 10 | % | 4.012 | 3.549 | 2.614 | 2.912 | 5.039 | model, from blocks: extracted |
-| cal_vcm_shift | <= 1 (stretch) | mV | 0.4607 | 0.2362 | 0.3998 | 0.7697 | 0.5525 | extracted |
-| precharge_droop | reported | mV | 253.9 | 263.5 | 252 | 265 | 257.1 | extracted |
-| precharge_step | reported | pC | 0.5496 | 0.6513 | 0.5525 | 0.6114 | 1.141 | extracted |
+| dac_settling | <= 2 | us | 1.231 | 1.011 | 1.186 | 1.078 | 1.137 | extracted |
+| bias_loop_phase_margin | >= 45 | deg | 80.89 | 82.26 | 83.14 | 80.69 | 80.51 | extracted |
+| bias_boost_phase_margin | >= 45 | deg | 68.87 | 72.13 | 68.91 | 67.87 | 64.44 | extracted |
+| model_noise | <= 10 | % | 5.548 | 5.212 | 4.479 | 4.282 | 6.417 | model, from blocks: extracted |
+| cal_vcm_shift | <= 1 (stretch) | mV | 0.4762 | 0.2629 | 0.4407 | 0.7395 | 0.5376 | extracted |
+| precharge_droop | reported | mV | 253.7 | 263.3 | 251.9 | 264.8 | 256.9 | extracted |
+| precharge_step | reported | pC | 0.5492 | 0.6509 | 0.5531 | 0.6105 | 1.139 | extracted |
 <!-- /results -->
 
 In that run every binding row and every project row is met at every corner with all six leaves
 extracted, and so are both stretch rows: the bandwidth is at least 14.4 MHz (ss_hot) and the
-noise at most 7.4 pA/rtHz (ff_hot), 7.7 pA/rtHz at ff with 1.71 V. The model's bandwidth agrees
+noise at most 7.5 pA/rtHz (ff_hot), 7.7 pA/rtHz at ff with 1.71 V. The model's bandwidth agrees
 with the channel's ac testbench within 5.0 % (ff_hot) and its noise at 8 MHz with the noise
-testbench within 5.0 % (ss_hot_low), and its echo records place the fat-muscle boundary within
+testbench within 6.4 % (ss_hot_low), and its echo records place the fat-muscle boundary within
 0.012 mm. The routed calibration logic keeps 27.5 ns of setup and 0.15 ns of hold slack with no
-violation. Asleep, the channel draws 0.12 uA at tt and at most 1.57 uA (ff_hot), it wakes within
-2.73 us (ss_hot), the first frame after waking recovers within 8.2 mV (ss_hot), and the analog
-part averages 8.3 uW at 200 frames a second. Every planted fault is caught, and the verdict is
+violation. Asleep, the channel draws 0.12 uA at tt and at most 1.60 uA (ff_hot), it wakes within
+1.75 us (ss_cold), the first frame after waking recovers within 0.48 mV (ss_cold), and the analog
+part averages 8.4 uW at 200 frames a second. Every planted fault is caught, and the verdict is
 SIGNOFF PASS. signoff/pending holds only the parts of the later work that are not built yet: the
 channel macro and the reference distribution of the seven-channel array. The plot below is the
 echo testbench's record at tt from the same run (doc/echo_tt.png, written by
