@@ -1738,19 +1738,19 @@ Calibration (20 samples) and comparator (30 samples) at ss_cold and ff_hot
      - met
    * - \|vout - vcm\| after calibration, comparator offset included, over 20 fixed-seed mismatch samples
      - at most 10
-     - 5.1349
+     - 5.1411
      - mV
      - ss_cold sample 1
      - met
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
-     - 0.4984
+     - 0.5028
      - mV
      - ff_hot
      - met
    * - sigma of the output offset before trim, reported
      - no limit
-     - 1.8684
+     - 1.8329
      - mV
      - ss_cold, sigma of 20 samples
      - measured (stretch)
@@ -1762,7 +1762,7 @@ Calibration (20 samples) and comparator (30 samples) at ss_cold and ff_hot
      - met
    * - largest vcm shift at a comparator decision during the search
      - at most 1
-     - 0.7697
+     - 0.7395
      - mV
      - ff_hot
      - met (stretch)

@@ -216,7 +216,7 @@ wire; the procedures the scripts share are in layout/common.tcl. The matching of
 | trsw | 5 V devices multi-finger in guard rings, wide metal on the signal path |
 | comp | input pair common-centroid with dummies, latch and reset devices mirrored about the pair's axis, both input RC filters alike |
 | idac | unit sources in a 9 x 9 common-centroid array in a ring of dummies, every binary weight point-symmetric about the centre, cascodes and steering switches outside; the sink's NMOS units in an array of their own |
-| bias | vcm divider in nine equal segments between dummies, replica pair common-centroid, the 20 pF filter and 5 pF reservoir as arrays of 25 um MIM units |
+| bias | vcm divider in nine equal segments between dummies, replica pair common-centroid, the 20 pF filter and 5 pF reservoir as arrays of 25 um MIM units, power-down switches and inverters beside the boosts |
 | lsdyn | cells A and B drawn alike, 5 V devices in guard rings with their vdd5 wells apart from the 1.8 V wells, delay chain of res_high_po_0p35 into gate capacitors |
 
 `make layout-plots` writes the pictures below from the built GDS with scripts/plot_layout.py.
