@@ -266,12 +266,21 @@ row asks for, the first frame after waking included. Each table gives, for
 every row, the worst value over that run and whether it was met, as signoff
 wrote it. Every leaf is extracted in every one of these runs.
 
+A crossing run judges every row of its testbenches at its own corner, the
+rows that the configuration keeps to tt included. sleep_current is such a
+row, the 1 uA budget at typical, so the tables print it as missed at fast
+and hot with the passives high (1.60 uA) and at fast and hot at low supply
+(1.15 uA). The row that the specification's corners are held to there is
+sleep_current_corners, at most 10 uA, which is met at every crossing. For
+these two misses ``make crossings`` exits non-zero after it has written the
+tables.
+
 .. begin crossings
 
 Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/crossings/cicrx.toml ac loop noise burst ron shifter dac cal bias_loop --corner ss_cold_low --samples 0 -j 6 --out build/crossings/ss_cold_low``
+``signoff sim signoff/crossings/cicrx.toml ac loop noise burst ron shifter dac cal bias_loop sleep wake --corner ss_cold_low --samples 0 -j 6 --out build/crossings/ss_cold_low``
 
 .. list-table::
    :header-rows: 1
@@ -290,55 +299,55 @@ Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
      - met
    * - -3 dB bandwidth with the 17.5 pF source
      - at least 10
-     - 24.977
+     - 24.972
      - MHz
      - ss_cold_low
      - met
    * - -3 dB bandwidth, stretch goal
      - at least 14
-     - 24.977
+     - 24.972
      - MHz
      - ss_cold_low
      - met (stretch)
    * - closed-loop peaking above the 1 MHz transimpedance
      - at most 1
-     - 0.18962
+     - 0.19073
      - dB
      - ss_cold_low
      - met
    * - TIA loop phase margin with the transducer and switch at its input
      - at least 55
-     - 66.295
+     - 66.27
      - deg
      - ss_cold_low
      - met
    * - input-referred current noise at 8 MHz, from .noise
      - at most 12
-     - 5.4586
+     - 5.4933
      - pA/rtHz
      - ss_cold_low
      - met
    * - input-referred current noise at 8 MHz, stretch goal
      - at most 8
-     - 5.4586
+     - 5.4933
      - pA/rtHz
      - ss_cold_low
      - met (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.02036
+     - 0.022024
      - mV
      - ss_cold_low
      - met
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.25403
+     - 0.25177
      - V
      - ss_cold_low
      - met
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.79138
+     - 0.78948
      - V
      - ss_cold_low
      - met
@@ -350,31 +359,31 @@ Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
      - met
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
-     - 0.143
+     - 0.1525
      - mV
      - ss_cold_low
      - met
    * - TIA loop phase margin with the switch open, as in transmit and calibration
      - at least 45
-     - 68.341
+     - 68.351
      - deg
      - ss_cold_low
      - met
    * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
      - at most 12
-     - 5.4586
+     - 5.4933
      - pA/rtHz
      - ss_cold_low vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
      - at least 55
-     - 66.295
+     - 66.27
      - deg
      - ss_cold_low vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
      - at least 45
-     - 68.341
+     - 68.351
      - deg
      - ss_cold_low vdd=1.71 vdd5=4.5
      - met
@@ -476,21 +485,81 @@ Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
      - met
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 0.0011374
+     - 0.00091495
      - mV
      - ss_cold_low idle=1
      - met
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.60487
+     - 0.60214
      - V
      - ss_cold_low idle=1
      - met
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.53733
+     - 0.53534
      - V
      - ss_cold_low idle=1
+     - met
+   * - vdd and vdd5 current together, averaged over the last 10 of 20 us asleep
+     - at most 1
+     - 0.097238
+     - uA
+     - ss_cold_low
+     - met
+   * - vdd and vdd5 current together, averaged over the last 10 of 20 us asleep
+     - at most 10
+     - 0.097238
+     - uA
+     - ss_cold_low
+     - met
+   * - highest g_s1 asleep
+     - at most 0.4
+     - 0.00010187
+     - V
+     - ss_cold_low
+     - met
+   * - highest g_s2 asleep
+     - at most 0.4
+     - 0.00016098
+     - V
+     - ss_cold_low
+     - met
+   * - highest TIA input voltage asleep
+     - at most 1.98
+     - 0.45217
+     - V
+     - ss_cold_low
+     - met
+   * - lowest TIA input voltage asleep
+     - at least -0.3
+     - 0.021534
+     - V
+     - ss_cold_low
+     - met
+   * - sleep falling to vout staying within 10 mV of its awake value, from the channel asleep with iref off
+     - at most 3
+     - 1.4779
+     - us
+     - ss_cold_low
+     - met
+   * - recovery of the first frame, rx_gate rising 3 us after sleep falls
+     - at most 10
+     - 0.026892
+     - mV
+     - ss_cold_low wake=1
+     - met
+   * - highest TIA input voltage through waking and the first frame
+     - at most 1.98
+     - 0.80496
+     - V
+     - ss_cold_low wake=1
+     - met
+   * - lowest TIA input voltage through waking and the first frame
+     - at least -0.3
+     - 0.0026713
+     - V
+     - ss_cold_low wake=1
      - met
    * - every code step of the trim DAC is positive
      - at least 1
@@ -512,37 +581,37 @@ Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
      - met
    * - from vdd at 90% until codes 0 and 63 are within one LSB of their final current
      - at most 2
-     - 0.99037
+     - 0.99136
      - us
      - ss_cold_low
      - met
    * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
      - at least 45
-     - 80.294
+     - 80.184
      - deg
      - ss_cold_low
      - met
    * - lowest phase margin of the vpre follower and boost loop while the boost carries 0.5 to 5 mA of precharge
      - at least 45
-     - 70.512
+     - 70.427
      - deg
      - ss_cold_low
      - met
    * - largest vcm shift at a comparator decision during the search
      - at most 1
-     - 0.3286
+     - 0.3174
      - mV
      - ss_cold_low
      - met (stretch)
    * - largest droop of vpre while it precharges the transducer
      - no limit
-     - 272.78
+     - 271.87
      - mV
      - ss_cold_low
      - measured (stretch)
    * - charge into Cf when s2 closes
      - no limit
-     - 0.98931
+     - 0.98704
      - pC
      - ss_cold_low
      - measured (stretch)
@@ -550,7 +619,7 @@ Slow and cold, passives low (ss, 1.71 V, 4.5 V, -20 C)
 Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/crossings/cicrx.toml ac loop noise burst ron shifter dac cal bias_loop --corner ss_hot_low --samples 0 -j 6 --out build/crossings/ss_hot_low``
+``signoff sim signoff/crossings/cicrx.toml ac loop noise burst ron shifter dac cal bias_loop sleep wake --corner ss_hot_low --samples 0 -j 6 --out build/crossings/ss_hot_low``
 
 .. list-table::
    :header-rows: 1
@@ -563,61 +632,61 @@ Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
      - Status
    * - transimpedance at 1 MHz from xdcr current to vout
      - at least 71, at most 77
-     - 72.704
+     - 72.703
      - dBohm
      - ss_hot_low
      - met
    * - -3 dB bandwidth with the 17.5 pF source
      - at least 10
-     - 22.279
+     - 22.269
      - MHz
      - ss_hot_low
      - met
    * - -3 dB bandwidth, stretch goal
      - at least 14
-     - 22.279
+     - 22.269
      - MHz
      - ss_hot_low
      - met (stretch)
    * - closed-loop peaking above the 1 MHz transimpedance
      - at most 1
-     - 0.37158
+     - 0.37351
      - dB
      - ss_hot_low
      - met
    * - TIA loop phase margin with the transducer and switch at its input
      - at least 55
-     - 64.219
+     - 64.185
      - deg
      - ss_hot_low
      - met
    * - input-referred current noise at 8 MHz, from .noise
      - at most 12
-     - 7.1363
+     - 7.1752
      - pA/rtHz
      - ss_hot_low
      - met
    * - input-referred current noise at 8 MHz, stretch goal
      - at most 8
-     - 7.1363
+     - 7.1752
      - pA/rtHz
      - ss_hot_low
      - met (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.044223
+     - 0.046471
      - mV
      - ss_hot_low
      - met
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.27213
+     - 0.27002
      - V
      - ss_hot_low
      - met
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.74633
+     - 0.74398
      - V
      - ss_hot_low
      - met
@@ -629,31 +698,31 @@ Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
      - met
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
-     - 0.3304
+     - 0.3245
      - mV
      - ss_hot_low
      - met
    * - TIA loop phase margin with the switch open, as in transmit and calibration
      - at least 45
-     - 67.291
+     - 67.296
      - deg
      - ss_hot_low
      - met
    * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
      - at most 12
-     - 7.1363
+     - 7.1752
      - pA/rtHz
      - ss_hot_low vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
      - at least 55
-     - 64.219
+     - 64.185
      - deg
      - ss_hot_low vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
      - at least 45
-     - 67.291
+     - 67.296
      - deg
      - ss_hot_low vdd=1.71 vdd5=4.5
      - met
@@ -755,21 +824,81 @@ Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
      - met
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 0.00081929
+     - 0.00092408
      - mV
      - ss_hot_low idle=1
      - met
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.59209
+     - 0.59022
      - V
      - ss_hot_low idle=1
      - met
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.52396
+     - 0.5221
      - V
      - ss_hot_low idle=1
+     - met
+   * - vdd and vdd5 current together, averaged over the last 10 of 20 us asleep
+     - at most 1
+     - 0.13918
+     - uA
+     - ss_hot_low
+     - met
+   * - vdd and vdd5 current together, averaged over the last 10 of 20 us asleep
+     - at most 10
+     - 0.13918
+     - uA
+     - ss_hot_low
+     - met
+   * - highest g_s1 asleep
+     - at most 0.4
+     - 0.00041084
+     - V
+     - ss_hot_low
+     - met
+   * - highest g_s2 asleep
+     - at most 0.4
+     - 0.00029268
+     - V
+     - ss_hot_low
+     - met
+   * - highest TIA input voltage asleep
+     - at most 1.98
+     - 0.45146
+     - V
+     - ss_hot_low
+     - met
+   * - lowest TIA input voltage asleep
+     - at least -0.3
+     - 0.026559
+     - V
+     - ss_hot_low
+     - met
+   * - sleep falling to vout staying within 10 mV of its awake value, from the channel asleep with iref off
+     - at most 3
+     - 1.496
+     - us
+     - ss_hot_low
+     - met
+   * - recovery of the first frame, rx_gate rising 3 us after sleep falls
+     - at most 10
+     - 0.15195
+     - mV
+     - ss_hot_low wake=1
+     - met
+   * - highest TIA input voltage through waking and the first frame
+     - at most 1.98
+     - 0.75443
+     - V
+     - ss_hot_low wake=1
+     - met
+   * - lowest TIA input voltage through waking and the first frame
+     - at least -0.3
+     - 0.046275
+     - V
+     - ss_hot_low wake=1
      - met
    * - every code step of the trim DAC is positive
      - at least 1
@@ -791,37 +920,37 @@ Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
      - met
    * - from vdd at 90% until codes 0 and 63 are within one LSB of their final current
      - at most 2
-     - 1.139
+     - 1.137
      - us
      - ss_hot_low
      - met
    * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
      - at least 45
-     - 80.647
+     - 80.512
      - deg
      - ss_hot_low
      - met
    * - lowest phase margin of the vpre follower and boost loop while the boost carries 0.5 to 5 mA of precharge
      - at least 45
-     - 64.55
+     - 64.438
      - deg
      - ss_hot_low
      - met
    * - largest vcm shift at a comparator decision during the search
      - at most 1
-     - 0.551
+     - 0.5376
      - mV
      - ss_hot_low
      - met (stretch)
    * - largest droop of vpre while it precharges the transducer
      - no limit
-     - 257.19
+     - 256.95
      - mV
      - ss_hot_low
      - measured (stretch)
    * - charge into Cf when s2 closes
      - no limit
-     - 1.1423
+     - 1.1392
      - pC
      - ss_hot_low
      - measured (stretch)
@@ -829,7 +958,7 @@ Slow and hot, passives low (ss, 1.71 V, 4.5 V, 85 C)
 Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/crossings/cicrx.toml ac loop noise burst ron shifter dac cal bias_loop --corner ff_hot_high --samples 0 -j 6 --out build/crossings/ff_hot_high``
+``signoff sim signoff/crossings/cicrx.toml ac loop noise burst ron shifter dac cal bias_loop sleep wake --corner ff_hot_high --samples 0 -j 6 --out build/crossings/ff_hot_high``
 
 .. list-table::
    :header-rows: 1
@@ -848,13 +977,13 @@ Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
      - met
    * - -3 dB bandwidth with the 17.5 pF source
      - at least 10
-     - 14.1
+     - 14.097
      - MHz
      - ff_hot_high
      - met
    * - -3 dB bandwidth, stretch goal
      - at least 14
-     - 14.1
+     - 14.097
      - MHz
      - ff_hot_high
      - met (stretch)
@@ -866,37 +995,37 @@ Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
      - met
    * - TIA loop phase margin with the transducer and switch at its input
      - at least 55
-     - 74.861
+     - 74.81
      - deg
      - ff_hot_high
      - met
    * - input-referred current noise at 8 MHz, from .noise
      - at most 12
-     - 7.258
+     - 7.2811
      - pA/rtHz
      - ff_hot_high
      - met
    * - input-referred current noise at 8 MHz, stretch goal
      - at most 8
-     - 7.258
+     - 7.2811
      - pA/rtHz
      - ff_hot_high
      - met (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.98917
+     - 0.99466
      - mV
      - ff_hot_high
      - met
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.24492
+     - 0.24357
      - V
      - ff_hot_high
      - met
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.74173
+     - 0.74001
      - V
      - ff_hot_high
      - met
@@ -908,31 +1037,31 @@ Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
      - met
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
-     - 0.3928
+     - 0.39
      - mV
      - ff_hot_high
      - met
    * - TIA loop phase margin with the switch open, as in transmit and calibration
      - at least 45
-     - 79.918
+     - 79.983
      - deg
      - ff_hot_high
      - met
    * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
      - at most 12
-     - 7.5384
+     - 7.564
      - pA/rtHz
      - ff_hot_high vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
      - at least 55
-     - 74.074
+     - 74.013
      - deg
      - ff_hot_high vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
      - at least 45
-     - 84.026
+     - 84.113
      - deg
      - ff_hot_high vdd=1.71 vdd5=4.5
      - met
@@ -1034,21 +1163,81 @@ Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
      - met
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 0.0028893
+     - 0.0033575
      - mV
      - ff_hot_high idle=1
      - met
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.68726
+     - 0.68588
      - V
      - ff_hot_high idle=1
      - met
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.61932
+     - 0.61808
      - V
      - ff_hot_high idle=1
+     - met
+   * - vdd and vdd5 current together, averaged over the last 10 of 20 us asleep
+     - at most 1
+     - 1.5998
+     - uA
+     - ff_hot_high
+     - missed
+   * - vdd and vdd5 current together, averaged over the last 10 of 20 us asleep
+     - at most 10
+     - 1.5998
+     - uA
+     - ff_hot_high
+     - met
+   * - highest g_s1 asleep
+     - at most 0.4
+     - 0.00056749
+     - V
+     - ff_hot_high
+     - met
+   * - highest g_s2 asleep
+     - at most 0.4
+     - 0.00063036
+     - V
+     - ff_hot_high
+     - met
+   * - highest TIA input voltage asleep
+     - at most 1.98
+     - 0.54241
+     - V
+     - ff_hot_high
+     - met
+   * - lowest TIA input voltage asleep
+     - at least -0.3
+     - 0.029671
+     - V
+     - ff_hot_high
+     - met
+   * - sleep falling to vout staying within 10 mV of its awake value, from the channel asleep with iref off
+     - at most 3
+     - 1.7785
+     - us
+     - ff_hot_high
+     - met
+   * - recovery of the first frame, rx_gate rising 3 us after sleep falls
+     - at most 10
+     - 0.73419
+     - mV
+     - ff_hot_high wake=1
+     - met
+   * - highest TIA input voltage through waking and the first frame
+     - at most 1.98
+     - 0.7609
+     - V
+     - ff_hot_high wake=1
+     - met
+   * - lowest TIA input voltage through waking and the first frame
+     - at least -0.3
+     - 0.07684
+     - V
+     - ff_hot_high wake=1
      - met
    * - every code step of the trim DAC is positive
      - at least 1
@@ -1070,37 +1259,37 @@ Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
      - met
    * - from vdd at 90% until codes 0 and 63 are within one LSB of their final current
      - at most 2
-     - 1.1899
+     - 1.1948
      - us
      - ff_hot_high
      - met
    * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
      - at least 45
-     - 83.087
+     - 82.994
      - deg
      - ff_hot_high
      - met
    * - lowest phase margin of the vpre follower and boost loop while the boost carries 0.5 to 5 mA of precharge
      - at least 45
-     - 72.878
+     - 72.865
      - deg
      - ff_hot_high
      - met
    * - largest vcm shift at a comparator decision during the search
      - at most 1
-     - 0.5657
+     - 0.6129
      - mV
      - ff_hot_high
      - met (stretch)
    * - largest droop of vpre while it precharges the transducer
      - no limit
-     - 267.87
+     - 267.74
      - mV
      - ff_hot_high
      - measured (stretch)
    * - charge into Cf when s2 closes
      - no limit
-     - -0.14847
+     - -0.17556
      - pC
      - ff_hot_high
      - measured (stretch)
@@ -1108,7 +1297,7 @@ Fast and hot, passives high (ff, 1.89 V, 5.5 V, 85 C)
 Fast and hot at low supply, passives low (ff, 1.71 V, 4.5 V, 85 C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/crossings/cicrx.toml ac loop noise burst shifter cal bias_loop --corner ff_hot --at vdd=1.71 --at vdd5=4.5 --samples 0 -j 6 --out build/crossings/ff_low_supply``
+``signoff sim signoff/crossings/cicrx.toml ac loop noise burst shifter cal bias_loop sleep wake --corner ff_hot --at vdd=1.71 --at vdd5=4.5 --samples 0 -j 6 --out build/crossings/ff_low_supply``
 
 .. list-table::
    :header-rows: 1
@@ -1121,61 +1310,61 @@ Fast and hot at low supply, passives low (ff, 1.71 V, 4.5 V, 85 C)
      - Status
    * - transimpedance at 1 MHz from xdcr current to vout
      - at least 71, at most 77
-     - 72.796
+     - 72.795
      - dBohm
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - -3 dB bandwidth with the 17.5 pF source
      - at least 10
-     - 20.588
+     - 20.563
      - MHz
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - -3 dB bandwidth, stretch goal
      - at least 14
-     - 20.588
+     - 20.563
      - MHz
      - ff_hot vdd=1.71 vdd5=4.5
      - met (stretch)
    * - closed-loop peaking above the 1 MHz transimpedance
      - at most 1
-     - 0.47513
+     - 0.47889
      - dB
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin with the transducer and switch at its input
      - at least 55
-     - 63.28
+     - 63.229
      - deg
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - input-referred current noise at 8 MHz, from .noise
      - at most 12
-     - 7.6859
+     - 7.7297
      - pA/rtHz
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - input-referred current noise at 8 MHz, stretch goal
      - at most 8
-     - 7.6859
+     - 7.7297
      - pA/rtHz
      - ff_hot vdd=1.71 vdd5=4.5
      - met (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.024801
+     - 0.022534
      - mV
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.25522
+     - 0.25349
      - V
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.68486
+     - 0.68278
      - V
      - ff_hot vdd=1.71 vdd5=4.5
      - met
@@ -1187,31 +1376,31 @@ Fast and hot at low supply, passives low (ff, 1.71 V, 4.5 V, 85 C)
      - met
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
-     - 0.0308
+     - 0.0443
      - mV
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin with the switch open, as in transmit and calibration
      - at least 45
-     - 73.87
+     - 73.899
      - deg
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
      - at most 12
-     - 7.6859
+     - 7.7297
      - pA/rtHz
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
      - at least 55
-     - 63.28
+     - 63.229
      - deg
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
      - at least 45
-     - 73.87
+     - 73.899
      - deg
      - ff_hot vdd=1.71 vdd5=4.5
      - met
@@ -1301,49 +1490,109 @@ Fast and hot at low supply, passives low (ff, 1.71 V, 4.5 V, 85 C)
      - met
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 0.0013784
+     - 0.0014271
      - mV
      - ff_hot idle=1 vdd=1.71 vdd5=4.5
      - met
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.59016
+     - 0.5884
      - V
      - ff_hot idle=1 vdd=1.71 vdd5=4.5
      - met
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.53888
+     - 0.53731
      - V
      - ff_hot idle=1 vdd=1.71 vdd5=4.5
      - met
+   * - vdd and vdd5 current together, averaged over the last 10 of 20 us asleep
+     - at most 1
+     - 1.155
+     - uA
+     - ff_hot vdd=1.71 vdd5=4.5
+     - missed
+   * - vdd and vdd5 current together, averaged over the last 10 of 20 us asleep
+     - at most 10
+     - 1.155
+     - uA
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met
+   * - highest g_s1 asleep
+     - at most 0.4
+     - 0.00050057
+     - V
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met
+   * - highest g_s2 asleep
+     - at most 0.4
+     - 0.00082965
+     - V
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met
+   * - highest TIA input voltage asleep
+     - at most 1.98
+     - 0.44616
+     - V
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met
+   * - lowest TIA input voltage asleep
+     - at least -0.3
+     - 0.029599
+     - V
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met
+   * - sleep falling to vout staying within 10 mV of its awake value, from the channel asleep with iref off
+     - at most 3
+     - 1.3819
+     - us
+     - ff_hot vdd=1.71 vdd5=4.5
+     - met
+   * - recovery of the first frame, rx_gate rising 3 us after sleep falls
+     - at most 10
+     - 0.18752
+     - mV
+     - ff_hot vdd=1.71 vdd5=4.5 wake=1
+     - met
+   * - highest TIA input voltage through waking and the first frame
+     - at most 1.98
+     - 0.71699
+     - V
+     - ff_hot vdd=1.71 vdd5=4.5 wake=1
+     - met
+   * - lowest TIA input voltage through waking and the first frame
+     - at least -0.3
+     - 0.073961
+     - V
+     - ff_hot vdd=1.71 vdd5=4.5 wake=1
+     - met
    * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
      - at least 45
-     - 81.196
+     - 81.051
      - deg
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - lowest phase margin of the vpre follower and boost loop while the boost carries 0.5 to 5 mA of precharge
      - at least 45
-     - 65.852
+     - 65.814
      - deg
      - ff_hot vdd=1.71 vdd5=4.5
      - met
    * - largest vcm shift at a comparator decision during the search
      - at most 1
-     - 0.5968
+     - 0.581
      - mV
      - ff_hot vdd=1.71 vdd5=4.5
      - met (stretch)
    * - largest droop of vpre while it precharges the transducer
      - no limit
-     - 244.94
+     - 244.4
      - mV
      - ff_hot vdd=1.71 vdd5=4.5
      - measured (stretch)
    * - charge into Cf when s2 closes
      - no limit
-     - 0.77086
+     - 0.76181
      - pC
      - ff_hot vdd=1.71 vdd5=4.5
      - measured (stretch)
@@ -1382,7 +1631,7 @@ The trim DAC alone, fast and hot at low supply (ff, 1.71 V, 85 C)
      - met
    * - from vdd at 90% until codes 0 and 63 are within one LSB of their final current
      - at most 2
-     - 1.0534
+     - 1.0548
      - us
      - ff_hot vdd=1.71
      - met
@@ -1417,7 +1666,7 @@ The switch alone, fast and hot at low supply (ff, 4.5 V, 85 C)
 Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/crossings/cicrx.toml ac loop noise burst ron shifter dac cal bias_loop --corner ff_hot --at temp=-20 --samples 0 -j 6 --out build/crossings/ff_cold``
+``signoff sim signoff/crossings/cicrx.toml ac loop noise burst ron shifter dac cal bias_loop sleep wake --corner ff_hot --at temp=-20 --samples 0 -j 6 --out build/crossings/ff_cold``
 
 .. list-table::
    :header-rows: 1
@@ -1436,55 +1685,55 @@ Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
      - met
    * - -3 dB bandwidth with the 17.5 pF source
      - at least 10
-     - 24.561
+     - 24.556
      - MHz
      - ff_hot temp=-20.0
      - met
    * - -3 dB bandwidth, stretch goal
      - at least 14
-     - 24.561
+     - 24.556
      - MHz
      - ff_hot temp=-20.0
      - met (stretch)
    * - closed-loop peaking above the 1 MHz transimpedance
      - at most 1
-     - 0.17938
+     - 0.18011
      - dB
      - ff_hot temp=-20.0
      - met
    * - TIA loop phase margin with the transducer and switch at its input
      - at least 55
-     - 66.407
+     - 66.394
      - deg
      - ff_hot temp=-20.0
      - met
    * - input-referred current noise at 8 MHz, from .noise
      - at most 12
-     - 5.6544
+     - 5.6875
      - pA/rtHz
      - ff_hot temp=-20.0
      - met
    * - input-referred current noise at 8 MHz, stretch goal
      - at most 8
-     - 5.6544
+     - 5.6875
      - pA/rtHz
      - ff_hot temp=-20.0
      - met (stretch)
    * - largest \|vout - baseline\| from 300 ns after the last burst cycle, motional branch removed
      - at most 10
-     - 0.0467
+     - 0.049003
      - mV
      - ff_hot temp=-20.0
      - met
    * - lowest TIA input voltage through the burst and recovery
      - at least -0.3
-     - 0.19345
+     - 0.19161
      - V
      - ff_hot temp=-20.0
      - met
    * - highest TIA input voltage through the burst and recovery
      - at most 1.98
-     - 0.82957
+     - 0.82762
      - V
      - ff_hot temp=-20.0
      - met
@@ -1496,31 +1745,31 @@ Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
      - met
    * - \|vout - vcm\| after calibration at every corner, nominal devices
      - at most 10
-     - 0.1179
+     - 0.122
      - mV
      - ff_hot temp=-20.0
      - met
    * - TIA loop phase margin with the switch open, as in transmit and calibration
      - at least 45
-     - 71.699
+     - 71.712
      - deg
      - ff_hot temp=-20.0
      - met
    * - input-referred current noise at 8 MHz, ff at 1.71 V, 4.5 V and 85 C
      - at most 12
-     - 5.7279
+     - 5.7606
      - pA/rtHz
      - ff_hot temp=-20.0 vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin, ff at 1.71 V, 4.5 V and 85 C
      - at least 55
-     - 66.138
+     - 66.12
      - deg
      - ff_hot temp=-20.0 vdd=1.71 vdd5=4.5
      - met
    * - TIA loop phase margin with the switch open, ff at 1.71 V, 4.5 V and 85 C
      - at least 45
-     - 72.318
+     - 72.332
      - deg
      - ff_hot temp=-20.0 vdd=1.71 vdd5=4.5
      - met
@@ -1622,21 +1871,81 @@ Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
      - met
    * - recovery with hold still high at the rx_en rise and falling 100 ns later
      - at most 10
-     - 8.9981e-05
+     - 5.6354e-05
      - mV
      - ff_hot idle=1 temp=-20.0
      - met
    * - highest TIA input voltage, first receive after a long idle
      - at most 1.98
-     - 0.65975
+     - 0.65829
      - V
      - ff_hot idle=1 temp=-20.0
      - met
    * - lowest TIA input voltage, first receive after a long idle
      - at least -0.3
-     - 0.62255
+     - 0.62091
      - V
      - ff_hot idle=1 temp=-20.0
+     - met
+   * - vdd and vdd5 current together, averaged over the last 10 of 20 us asleep
+     - at most 1
+     - 0.10298
+     - uA
+     - ff_hot temp=-20.0
+     - met
+   * - vdd and vdd5 current together, averaged over the last 10 of 20 us asleep
+     - at most 10
+     - 0.10298
+     - uA
+     - ff_hot temp=-20.0
+     - met
+   * - highest g_s1 asleep
+     - at most 0.4
+     - 0.00017075
+     - V
+     - ff_hot temp=-20.0
+     - met
+   * - highest g_s2 asleep
+     - at most 0.4
+     - 9.1847e-05
+     - V
+     - ff_hot temp=-20.0
+     - met
+   * - highest TIA input voltage asleep
+     - at most 1.98
+     - 0.50052
+     - V
+     - ff_hot temp=-20.0
+     - met
+   * - lowest TIA input voltage asleep
+     - at least -0.3
+     - 0.024
+     - V
+     - ff_hot temp=-20.0
+     - met
+   * - sleep falling to vout staying within 10 mV of its awake value, from the channel asleep with iref off
+     - at most 3
+     - 1.3616
+     - us
+     - ff_hot temp=-20.0
+     - met
+   * - recovery of the first frame, rx_gate rising 3 us after sleep falls
+     - at most 10
+     - 0.023822
+     - mV
+     - ff_hot temp=-20.0 wake=1
+     - met
+   * - highest TIA input voltage through waking and the first frame
+     - at most 1.98
+     - 0.85287
+     - V
+     - ff_hot temp=-20.0 wake=1
+     - met
+   * - lowest TIA input voltage through waking and the first frame
+     - at least -0.3
+     - 0.025344
+     - V
+     - ff_hot temp=-20.0 wake=1
      - met
    * - every code step of the trim DAC is positive
      - at least 1
@@ -1658,37 +1967,37 @@ Fast and cold, passives low (ff, 1.89 V, 5.5 V, -20 C)
      - met
    * - from vdd at 90% until codes 0 and 63 are within one LSB of their final current
      - at most 2
-     - 1.1384
+     - 1.1414
      - us
      - ff_hot temp=-20.0
      - met
    * - phase margin of the bias block's replica loop (pair, follower and vr), cut at the pair's gate
      - at least 45
-     - 78.825
+     - 78.688
      - deg
      - ff_hot temp=-20.0
      - met
    * - lowest phase margin of the vpre follower and boost loop while the boost carries 0.5 to 5 mA of precharge
      - at least 45
-     - 67.794
+     - 67.749
      - deg
      - ff_hot temp=-20.0
      - met
    * - largest vcm shift at a comparator decision during the search
      - at most 1
-     - 0.5373
+     - 0.5187
      - mV
      - ff_hot temp=-20.0
      - met (stretch)
    * - largest droop of vpre while it precharges the transducer
      - no limit
-     - 257.45
+     - 257.09
      - mV
      - ff_hot temp=-20.0
      - measured (stretch)
    * - charge into Cf when s2 closes
      - no limit
-     - 0.59291
+     - 0.5877
      - pC
      - ff_hot temp=-20.0
      - measured (stretch)
