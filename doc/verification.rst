@@ -239,15 +239,19 @@ wrote for startup at tt in supply order 0, with every leaf extracted.
 ``.ci/run`` prints the wall time and the CPU time (user and system, with
 every process that the run started) of each ``signoff run``, the CPU time of
 all of them together and the wall time of the whole run. The sign-off run
-that the README's results table comes from took, with eight cores, 1127 s
-of wall time and 111 CPU-minutes for ``signoff/cicrx.toml`` (the model
-testbench, the OpenROAD flow of the logic and the planted faults included)
-and 11 to 35 s for each drawn leaf's own configuration. At that CPU time a
-machine with two cores needs about 56 minutes for the channel's
-configuration. ``.ci/run`` on a clean clone of the same sources, with eight
-cores, took 1568 s after its package installation. ``signoff run
-signoff/cicrx.toml`` took 1339 s of wall time and 144 CPU-minutes there, and
-the seven configurations together 150 CPU-minutes.
+that the README's results table comes from took, with eight cores, 1168 s
+of wall time and 132 CPU-minutes for ``signoff/cicrx.toml`` (the model
+testbench, the OpenROAD flow of the logic and the planted faults included).
+The sleep mode added about 21 CPU-minutes to the 111 of the sign-off run
+before it. The largest share is the burst testbench's first frame after
+waking, a 3.7 us run at the testbench's 0.2 ns step, which took about 2
+CPU-minutes at tt in a single run outside signoff and runs at every corner.
+At that CPU time a machine with two cores needs about 66 minutes for the
+channel's configuration. ``.ci/run`` on a clean clone of the same sources,
+with eight cores and an empty HOME, took 1235 s after its package
+installation. ``signoff run signoff/cicrx.toml`` took 1055 s of wall time
+and 120 CPU-minutes there, and the seven configurations together 124
+CPU-minutes.
 
 Crossings
 ---------
