@@ -188,7 +188,7 @@ bridge xpa xpr [expr {$p_edge + 4.0}]
 strap 11.47 [expr {$p_edge + 4.0}] $p_top
 riser [lead xpr 1] [expr {$p_edge + 4.0}] $t_vg
 
-# pbias pull-up above xpb, its drain on the lead of xpb's drain
+# pbias pull-up above xpb, its drain joined to xpb's drain
 set y [lindex $::finger(xpbup) 1]
 strap [lead xpbup 0 0] [expr {$p_edge + 2.2}] $y
 rect metal1 [lead xpbup 1 0] [expr {$y - 0.2}] 4.24 [expr {$y + 0.2}]
