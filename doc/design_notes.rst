@@ -469,7 +469,7 @@ Wake too close to 3 us at ff with the passives high
    followed the last millivolts of vcm, and recovered within 8.1 mV at
    ss_hot and 9.5 mV at that crossing, against 10 mV. The segments were cut
    from 43.32 to 28.16 um (6.5 kohm, 31 uA), which gives the filter a time
-   constant of about 0.26 us. In the sign-off run behind the README's results table
+   constant of about 0.26 us by calculation. In the sign-off run behind the README's results table
    the wake takes 1.37 to 1.75 us over the corners (ss_cold the slowest),
    and the first frame recovers within 0.48 mV. The divider costs about
    20 uW more in operation (power testbench, 1.357 against 1.339 mW at tt),

@@ -245,7 +245,7 @@ testbench, the OpenROAD flow of the logic and the planted faults included).
 The sleep mode added about 21 CPU-minutes to the 111 of the sign-off run
 before it. The largest share is the burst testbench's first frame after
 waking, a 3.7 us run at the testbench's 0.2 ns step, which took about 2
-CPU-minutes at tt in a single run outside signoff and runs at every corner.
+CPU-minutes in a single ``signoff sim`` run at tt and runs at every corner.
 At that CPU time a machine with two cores needs about 66 minutes for the
 channel's configuration. ``.ci/run`` on a clean clone of the same sources,
 with eight cores and an empty HOME, took 1235 s after its package
