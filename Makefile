@@ -27,9 +27,25 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
 	test -s $@ || { tail -20 $(@D)/$*.log; exit 1; }
 
+# the channel macro and its open twin from the leaves' gds, so that a leaf's change reaches both
+MACRO_DEPS := layout/cicrx.tcl layout/common.tcl $(CELLS_DRAWN:%=$(BUILD)/layout/%.gds)
+MAGIC_MACRO = cd $(@D) && MACRO=$(1) magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/cicrx.tcl) > $(1).log 2>&1 < /dev/null
+
+layout: $(BUILD)/layout/cicrx.gds $(BUILD)/layout/cicrx.lef $(BUILD)/layout/cicrx_open.gds
+
+$(BUILD)/layout/cicrx.gds $(BUILD)/layout/cicrx.lef &: $(MACRO_DEPS)
+	rm -f $(BUILD)/layout/cicrx.gds $(BUILD)/layout/cicrx.lef
+	$(call MAGIC_MACRO,cicrx)
+	test -s $(BUILD)/layout/cicrx.gds && test -s $(BUILD)/layout/cicrx.lef || { tail -20 $(@D)/cicrx.log; exit 1; }
+
+$(BUILD)/layout/cicrx_open.gds: $(MACRO_DEPS)
+	rm -f $@
+	$(call MAGIC_MACRO,cicrx_open)
+	test -s $@ || { tail -20 $(@D)/cicrx_open.log; exit 1; }
+
 # pictures of the drawn cells in doc/, from the built gds
 layout-plots: layout
-	$(foreach cell,$(CELLS_DRAWN),$(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/layout/$(cell).gds doc/$(cell)_layout.png &&) true
+	$(foreach cell,$(CELLS_DRAWN) cicrx,$(PYTHON_EXE) scripts/plot_layout.py $(BUILD)/layout/$(cell).gds doc/$(cell)_layout.png &&) true
 
 # self-checking icarus bench around a model of the channel, with the reset test
 logic-bench: $(BUILD)/rtl/cal_sar_tb.vvp
@@ -108,7 +124,7 @@ mismatch: $(VENV)/ready rtl layout
 # records too long for ci, from the model at tt: the calibration residual over 1000 offset
 # draws spread as 30 mismatch samples of the blocks, and echo records for three fat depths
 MODEL_NOMINAL := signoff sim signoff/cicrx.toml model --corner tt --out $(BUILD)/model/nominal
-MODEL_SAMPLES := signoff sim signoff/cicrx.toml model --corner tt --samples 30 -j 6 --out $(BUILD)/model/samples
+MODEL_SAMPLES := signoff sim signoff/cicrx.toml model --corner tt --samples 30 -j 3 --out $(BUILD)/model/samples
 MODEL_RECORDS := python -m model.records $(BUILD)/model/nominal/spec/model/tt $(BUILD)/model/samples/spec/model \
   doc/model_residuals.png doc/model_records.png
 

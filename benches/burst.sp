@@ -1,5 +1,6 @@
 cicrx burst and recovery, motional branch removed
 .include spice/cicrx.spice
+.include benches/channel_nodes.spice
 .param vdd5=5.0
 
 vdd vdd 0 {vdd}
@@ -60,9 +61,10 @@ cadc vout 0 1p
 ccmp cmp 0 5f
 
 .control
-save vdd vout xdcr xchan.xcore.tia_in xchan.xcore.vpre xchan.xcore.g_s2 vq0#branch
+save vdd vout xdcr xchan.tia_in xchan.vpre xchan.g_s2 vq0#branch
 let t_end = ts + 1150n
 tran 0.2n $&t_end
+write channel_nodes.raw
 
 * baseline just before the burst, switch open
 let t_from = ts + 280n
@@ -77,19 +79,19 @@ let settle_err_mv = err_max * 1e3
 echo "settle_err_mv = $&settle_err_mv"
 
 * tia input from ahead of the hold and rx_gate edges, through waking, burst and recovery
-meas tran vin_min min v(xchan.xcore.tia_in) from=50n to=$&t_end
-meas tran vin_max max v(xchan.xcore.tia_in) from=50n to=$&t_end
+meas tran vin_min min v(xchan.tia_in) from=50n to=$&t_end
+meas tran vin_max max v(xchan.tia_in) from=50n to=$&t_end
 echo "vin_min_v = $&vin_min"
 echo "vin_max_v = $&vin_max"
 
 * precharge through s1 and sh
 let t_from = ts + 569n
-meas tran vpre_before find v(xchan.xcore.vpre) at=$&t_from
+meas tran vpre_before find v(xchan.vpre) at=$&t_from
 let t_from = ts + 570n
-meas tran vpre_low min v(xchan.xcore.vpre) from=$&t_from to=$&t_end
+meas tran vpre_low min v(xchan.vpre) from=$&t_from to=$&t_end
 let vpre_droop_mv = (vpre_before - vpre_low) * 1e3
 echo "vpre_droop_mv = $&vpre_droop_mv"
-meas tran t_s2 when v(xchan.xcore.g_s2)=1.0 rise=1
+meas tran t_s2 when v(xchan.g_s2)=1.0 rise=1
 meas tran xdcr_at_s2 find v(xdcr) at=t_s2
 echo "xdcr_at_s2_v = $&xdcr_at_s2"
 
@@ -113,6 +115,6 @@ echo "clip_ns = $&clip_ns"
 
 set wr_singlescale
 set wr_vecnames
-wrdata burst_wave.txt v(vout) v(xdcr) v(xchan.xcore.tia_in)
+wrdata burst_wave.txt v(vout) v(xdcr) v(xchan.tia_in)
 .endc
 .end

@@ -26,7 +26,15 @@ xload out outb vdd 0 gate_load
 
 .control
 save v(out) v(ramp) v(ref)
-tran 0.2n 20.6u
+
+* the default reltol moved single decisions by up to 0.75 mV with the step cap, because the
+* pair's imbalance at a decision is far smaller than the error it allows on the latch nodes
+option reltol=1e-4
+
+* end the run at the first high decision
+stop when time > 0.55u when v(out) > 0.9
+tran 0.2n 20.6u 0 10n
+
 meas tran t_flip when v(out)=0.9 rise=1 td=0.55u
 * the decision belongs to the last strobe edge before the flip
 let tdec = 0.5u + 10.5n + floor((t_flip - 0.5u - 10.5n) / 100n) * 100n

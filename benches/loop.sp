@@ -24,7 +24,7 @@ rt1_rx t1_rx 0 1k
 rt0_rx t0_rx 0 1k
 rstb_rx stb_rx 0 1k
 rpd_rx pd_rx 0 1k
-xrx xdcr_rx out_rx fb_rx vcm_rx iref_rx rx_rx hold_rx pd_rx t5_rx t4_rx t3_rx t2_rx t1_rx t0_rx stb_rx cmp_rx vdd vdd5 0 cicrx_open
+xrx xdcr_rx out_rx fb_rx vcm_rx iref_rx rx_rx hold_rx pd_rx t5_rx t4_rx t3_rx t2_rx t1_rx t0_rx stb_rx cmp_rx vr_rx vr_rx dr_rx dr_rx dm_rx dm_rx vdd vdd5 0 cicrx_open
 cadc_rx out_rx 0 1p
 ccmp_rx cmp_rx 0 5f
 vinj_rx out_rx fb_rx dc 0 ac 1
@@ -45,7 +45,7 @@ rt1_tx t1_tx 0 1k
 rt0_tx t0_tx 0 1k
 rstb_tx stb_tx 0 1k
 rpd_tx pd_tx 0 1k
-xtx xdcr_tx out_tx fb_tx vcm_tx iref_tx rx_tx hold_tx pd_tx t5_tx t4_tx t3_tx t2_tx t1_tx t0_tx stb_tx cmp_tx vdd vdd5 0 cicrx_open
+xtx xdcr_tx out_tx fb_tx vcm_tx iref_tx rx_tx hold_tx pd_tx t5_tx t4_tx t3_tx t2_tx t1_tx t0_tx stb_tx cmp_tx vr_tx vr_tx dr_tx dr_tx dm_tx dm_tx vdd vdd5 0 cicrx_open
 cadc_tx out_tx 0 1p
 ccmp_tx cmp_tx 0 5f
 vinj_tx out_tx fb_tx dc 0 ac 1

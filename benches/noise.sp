@@ -49,12 +49,12 @@ rtemp temp_c 0 1meg
 
 * the kit's fully-on nfet_g5v0d10v5 has negative thermal noise, so the switch's share of the
 * .noise sum is taken out by benches/noise_switch.py and replaced by 4kT ron in series with c0.
-* the share is every contribution under xchan.xcore.xsw, whatever the devices are called, so
-* the extracted switch is read as the schematic is.
+* the share is every contribution under xchan.xsw, or on a flat extracted channel every
+* device on its net that ends in xsw_mid, so the extracted switch is read as the schematic is.
 .control
 
 op
-let gate_drive = v(xchan.xcore.g_s1)
+let gate_drive = v(xchan.g_s1)
 echo "g_s1_v = $&gate_drive"
 
 ac lin 1 1e6 1e6

@@ -41,7 +41,7 @@ cadc vout 0 1p
 ccmp cmp 0 5f
 
 .control
-save vdd#branch vdd5#branch vdd vdd5 vout vcm xchan.xcore.tia_in xchan.xcore.g_s1 xchan.xcore.g_s2
+save vdd#branch vdd5#branch vdd vdd5 vout vcm xchan.tia_in xchan.g_s1 xchan.g_s2
 tran 10n 21u
 
 * supply current of both rails over the last 10 us
@@ -60,10 +60,10 @@ let vdd_awake_ma = -ivdd_awake * 1e3
 echo "vdd_awake_ma = $&vdd_awake_ma"
 
 * switch and amplifier input once the shifter has opened the switch, 100 ns after pd rises
-meas tran g_s1_max max v(xchan.xcore.g_s1) from=1.1u to=21u
-meas tran g_s2_max max v(xchan.xcore.g_s2) from=1.1u to=21u
-meas tran vin_min min v(xchan.xcore.tia_in) from=1.1u to=21u
-meas tran vin_max max v(xchan.xcore.tia_in) from=1.1u to=21u
+meas tran g_s1_max max v(xchan.g_s1) from=1.1u to=21u
+meas tran g_s2_max max v(xchan.g_s2) from=1.1u to=21u
+meas tran vin_min min v(xchan.tia_in) from=1.1u to=21u
+meas tran vin_max max v(xchan.tia_in) from=1.1u to=21u
 echo "g_s1_max_v = $&g_s1_max"
 echo "g_s2_max_v = $&g_s2_max"
 echo "vin_min_v = $&vin_min"

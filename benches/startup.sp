@@ -1,6 +1,7 @@
 cicrx power-up in either supply order, then a first burst with rx_en low
 .include spice/cicrx.spice
 .include benches/cal_logic.spice
+.include benches/channel_nodes.spice
 .param vdd5=5.0
 .param supply_order=0
 .csparam vdd_nominal={vdd}
@@ -50,14 +51,15 @@ cadc vout 0 1p
 .control
 set wr_vecnames
 set wr_singlescale
-save vdd vdd5 vcm vout cal_done xchan.xcore.g_s1 xchan.xcore.g_s2 xchan.xcore.g_sh xchan.xcore.tia_in
+save vdd vdd5 vcm vout cal_done xchan.g_s1 xchan.g_s2 xchan.g_sh xchan.tia_in
 * steps capped at 2 ns rather than the 0.5 ns that the print step implies, which halves
 * the run and moves no figure by more than 0.1 %
 tran 0.5n 9.5u 0 2n
-let g_s1 = v(xchan.xcore.g_s1)
-let g_s2 = v(xchan.xcore.g_s2)
-let g_sh = v(xchan.xcore.g_sh)
-let tia_in = v(xchan.xcore.tia_in)
+write channel_nodes.raw
+let g_s1 = v(xchan.g_s1)
+let g_s2 = v(xchan.g_s2)
+let g_sh = v(xchan.g_sh)
+let tia_in = v(xchan.tia_in)
 
 * ready time, gate and input extremes, by benches/startup_ready.py
 wrdata startup_wave.txt vdd vdd5 vcm vout g_s1 g_s2 g_sh tia_in cal_done

@@ -533,7 +533,9 @@ The curves are drawn by ``scripts/plot_datasheet.py`` (``make
 datasheet-plots``) from the records of the same sign-off run, the model's
 echo records included, except the calibration residual over mismatch, which
 comes from ``make mismatch``. The model's residual over 1000 offset draws
-comes from ``make model-records``, last run before every leaf was drawn.
+comes from ``make model-records``, run on commit f86985d with every leaf
+extracted and with the comparator testbench already at a reltol of 1e-4,
+which was not yet committed.
 
 .. image:: datasheet_tz.png
 
@@ -552,8 +554,101 @@ comes from ``make model-records``, last run before every leaf was drawn.
 Layout
 ------
 
+The channel is one macro, ``cicrx``, 316.5 x 319 um (0.101 mm^2, the area
+figure of LVS in ``signoff run signoff/channel.toml``), drawn by
+``layout/cicrx.tcl`` from the six leaves' GDS with its LEF written by
+Magic. Copies abut east to west in a row: the east and west edges carry only
+the rails on metal5, xdcr leaves on the north edge towards the pads, and
+every other signal leaves on the south edge towards the ADC and the logic.
+The 5 V switch and shifter sit in the north-east corner under xdcr, the
+amplifier beside the switch with tia_in 8 um long between them, and the
+comparator at the amplifier's output. The bias block and the trim DAC sit
+below the rails, with the DAC's output rising to tia_in in the channel
+between them.
+
+::
+
+                       north: xdcr (metal4)
+      +--------------------------------------------------+
+  vdd5 ================================================== vdd5
+      | comp | tia (mirrored)     | trsw | lsdyn  |       |
+   vdd ================================================== vdd
+   vss ================================================== vss
+      | bias (flipped)           |  | idac            |   |
+      +--------------------------------------------------+
+       south: iref vcm strobe cmp pd  vout  trim5..trim0  rx_gate hold
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Metal
+     - Position (um from the lower left)
+   * - xdcr
+     - north
+     - metal4
+     - x 203.5 to 205.5
+   * - iref
+     - south
+     - metal5
+     - x 11.2 to 12.8
+   * - vcm
+     - south
+     - metal5
+     - x 39.2 to 40.8
+   * - strobe
+     - south
+     - metal5
+     - x 44.2 to 45.8
+   * - cmp
+     - south
+     - metal5
+     - x 59.1 to 60.7
+   * - pd
+     - south
+     - metal5
+     - x 64.4 to 66.0
+   * - vout
+     - south
+     - metal5
+     - x 109.2 to 110.8
+   * - trim5 to trim0
+     - south
+     - metal3
+     - x 172.3 to 177.7, 0.4 um wide at 1 um pitch
+   * - rx_gate
+     - south
+     - metal5
+     - x 210.2 to 211.8
+   * - hold
+     - south
+     - metal5
+     - x 215.2 to 216.8
+   * - vss
+     - west and east
+     - metal5
+     - y 168 to 192
+   * - vdd
+     - west and east
+     - metal5
+     - y 194 to 218
+   * - vdd5
+     - west and east
+     - metal5
+     - y 311.5 to 317.5
+
+The rails are 24 um wide so that a row of seven macros fed at both ends
+drops at most 2 mV at the middle channel on each rail (1.83 mV at ff_hot by
+calculation from the power testbench's current and metal5's sheet
+resistance). A second cell, ``cicrx_open``, is drawn by the same script
+with the feedback network's far end (fb) and the bias block's three loop
+cuts left apart as ports, for the loop testbench.
+
+.. image:: cicrx_layout.png
+
 Every leaf is drawn in Magic from the kit's device generators, one Tcl
-script a cell in ``layout/``, and simulated as Magic extracts it.
+script a cell in ``layout/``.
 
 .. list-table::
    :header-rows: 1

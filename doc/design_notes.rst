@@ -257,6 +257,50 @@ td timed with a 2 ns step
    static current and retention come from the long run. On the extracted
    shifter td_off at ff, -20 C reads 9.17 ns where the coarse run read 8.51.
 
+Cell nodes below ground at the rx_gate edges
+   The burst testbench at ff_hot drove a_tx to -0.60 V, a_rx to -0.57 V and
+   hv_hold_n to -0.42 V for about 0.4 ns, which put 6.1 V across 5 V devices
+   (5.64 V at tt). An edge releases the low node of a pair while its partner
+   falls, and the partner drags the floating node down. The 0.42/20 um
+   keepers made it worse, because the channel of the keeper that is on
+   couples about 12 fF from its drain, the falling node, onto its gate, the
+   low node. The keepers are now 0.42/4 um, and the pairs of cell A and of
+   the hold shifter are also cross-coupled with 1/0.5 um NMOS, which hold the
+   low node until its partner has fallen below threshold. The three nodes
+   now stay above -0.14 V at ff_hot.
+
+Stack nodes of the gate buffers below ground
+   s2_s and sh_s, between the two NMOS of the first stage of the s2 and sh
+   buffers, float while the upper device is off. When the sense then turned
+   the lower device off, its channel charge left the node near -0.5 V, so
+   the upper device saw 5.5 V at tt with the channel drawn as one macro.
+   Each node now has a 1/0.5 um NMOS to vss gated by the complement of the
+   upper gate (b_tx for s2_s, b_rx for sh_s). It holds the node only while
+   the upper device is off, so it cannot open a path from the output. Both
+   nodes stay above -0.09 V.
+
+hold_t above 1.95 V
+   hold_t reached 2.02 V at ff_hot and 1.95 V at tt when hold fell. hold_n
+   and hold_t, like rxd and rxd_b, ran on adjacent tracks of the 5 V gate
+   channel for about 20 um, about 3.3 fF from each inverter's input onto its
+   output. Those pairs are now two tracks apart (1.9 and 2.1 fF), and the
+   strip channels of the 1.8 V rows no longer put an input beside its
+   output. hold_t peaks at 1.97 V at ff_hot and 1.89 V at tt.
+
+b_rx above vdd5 after the transmit edge
+   a_tx rising both cuts the pull-up of b_rx and couples onto it, and cell B
+   has no keeper, so b_rx stayed up to 0.19 V above vdd5 until cell B
+   switched, about 10 ns later. a_tx and b_rx ran on adjacent tracks of the
+   PMOS gate channel (2.1 fF). The hold nets now lie between the nets of
+   cells A and B there (0.33 fF), which leaves b_rx 0.13 V above vdd5 at
+   ff_hot for the same time.
+
+td after the keepers were shortened
+   With 0.42/4 um keepers the pull-downs of cell A win sooner, so g_s1 came
+   about 0.5 ns earlier and td reached 14.8 ns at ss_hot. The delay
+   resistors were cut from 31.5 to 30 um a segment, which puts td at 8.97 ns
+   (ff, -20 C, transmit edge) to 14.43 ns (ss_hot).
+
 Trim DAC, comparator and calibration logic
 ------------------------------------------
 
@@ -399,6 +443,30 @@ Schematic fault after the core was drawn
    (the Rz riser carried down to d2), where the open-switch phase margin
    catches it.
 
+Voltage across devices unjudged
+   signoff does not judge the voltage across a device, and a rerun of the
+   burst testbench with every leaf drawn found 6.1 V across 5 V devices of
+   the shifter at ff_hot. The burst and startup testbenches now save every
+   node on a MOSFET of the channel (``benches/channel_nodes.spice``) and
+   write them to a raw file, and ``benches/device_stress.py`` prints the
+   largest |vgs|, |vgd| or |vds| of any MOSFET over its rating (1.95 V for
+   1.8 V devices, 5.5 V for 5 V devices) as stress_ratio. The saving adds
+   about 5 % to the CPU time of the burst testbench at tt and about 10 % to
+   that of the startup testbench.
+
+Voltage across devices at ff_hot and outside the shifter
+   At ff_hot vdd5 is 5.5 V, the rating itself, and vdd is 1.89 V, so the few
+   tens of mV by which an edge overshoots a rail fail the stress rows there.
+   The burst testbench reads 1.054 at ff_hot, set by sh_low at 5.73 V, and
+   the switch gates alone ring 14 to 32 mV above vdd5 and up to 75 mV below
+   ground. Two other blocks fail the rows at slower corners and are not
+   mended. The trim DAC's inverters overshoot vdd by up to 0.16 V when the
+   calibration logic's 100 ps edges reach them (startup testbench, 1.0046
+   at tt and 1.043 at ff_hot). The drain of the bias block's replica pair
+   (da) sits up to 0.49 V above vdd for about 1 us while the channel wakes,
+   which puts 2.2 V across the pair at tt (burst testbench with wake = 1,
+   1.125 at tt, 1.062 at ss_hot and 1.027 at ss_hot_low).
+
 Model
 -----
 
@@ -502,3 +570,60 @@ Logic power named by no corner
    The flow's metrics repeat finish__power__total once per corner without
    naming the corner, so the logic's power is read from the report_power
    sections of the final report, where each corner is named.
+
+Channel macro
+-------------
+
+The macro is drawn by ``layout/cicrx.tcl`` from the six leaves' GDS, and
+its figures come from ``signoff run signoff/channel.toml`` and from
+``signoff sim`` runs of ``signoff/cicrx.toml`` with the macro extracted.
+
+Rail width for a row of seven
+   Extraction is capacitance only, so the drop on the rails is a
+   calculation. In a row of seven abutted macros fed at both ends, half of
+   the row's current enters at each end and the middle channel sees
+   (3.5 x 0.5 + 2.5 + 1.5 + 0.5) I R = 6.25 I R, with R the rail
+   resistance across one macro and I one channel's vdd current. The
+   power testbench on the extracted macro reads 0.754 mA at tt and
+   0.780 mA at ff_hot. With metal5 at 0.0285 ohm/sq, the 21 um rails of
+   the plan over the macro's 316.5 um give R = 0.43 ohm and 2.10 mV at
+   ff_hot, over the 2 mV budget. vdd and vss are 24 um wide (R = 0.376 ohm,
+   1.83 mV at ff_hot and 1.77 mV at tt on each rail). To make room, the top
+   row was moved up 5 um, and the macro is 316.5 x 319 um (0.101 mm^2).
+   vdd5 carries 2 uA of static current and is 6 um wide.
+
+Leaf cells with the same name
+   The kit's generators name their cells with six random letters from a
+   fixed seed, so tia, idac, comp, bias and lsdyn share five cell names
+   that hold different devices. Magic reads the leaves with ``gds unique``,
+   which renames each repeat, before they are placed.
+
+High-resistance poly lost on a second write
+   The script first drew cicrx and cicrx_open in one Magic session. The
+   second ``gds write`` drew every res_high_po without its implant, and
+   LVS of cicrx_open found 12 res_generic_po against the schematic's
+   res_high_po. Each macro now has a Magic run of its own, named by the
+   MACRO variable, and the Makefile makes both.
+
+pd covered by the inverter's output
+   The bias block's pd pin is a metal1 bar across the gates of the first
+   inverter, and pd_n runs over it on metal2, so the channel could not land
+   on it. ``layout/bias.tcl`` now drops a metal1 lead from the bar through
+   the gap in the ring straps to a via stack between the nbias and vr
+   tracks, where the macro lands from metal5. ``signoff/bias.toml`` passes
+   with it.
+
+Output stack near the compensation capacitor
+   The first stack from the amplifier's output up to metal5 sat 0.74 um
+   from the MIM of cc, and Magic reported capm.11 (1.34 um to unrelated
+   metal3). The stack was moved 5 um down the output net.
+
+Notches at the corners of metal5 straps
+   Straps joined at their centre lines left 0.8 um steps at each bend,
+   which both DRC decks read as metal5 under its 1.6 um width. Each bar now
+   runs to the far edge of the one it meets.
+
+Notch beside the pbias track
+   The pbias stack's metal3 pad stood 0.06 um proud of the 0.4 um track,
+   0.22 um from the pad of the track's own via2, which is under metal3
+   spacing. The stack was moved to the track's end.

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The channel plan was reviewed twice before the circuits were drawn up, and
-once more after the first landing, before the core was drawn. The first two
-reviews worked concrete cases through the plan by hand calculation, with
-nothing simulated. Each finding below either changed the design or is carried as an
-open item in ``signoff/pending``.
+The channel plan was reviewed twice before the circuits were drawn up, once
+after the first landing, before the core was drawn, and again before the
+sleep mode and before the channel macro. Those reviews worked concrete cases
+through the plan by calculation, with nothing simulated. The last review
+reran a testbench of the drawn channel. Each finding below either changed the
+design or is carried as an open item in ``signoff/pending``.
 
 First review
 ------------
@@ -334,3 +335,109 @@ not built yet and is listed in ``signoff/pending``.
        array's calibration once at tt with one mismatch seed.
      - not built yet: the seven-channel array is open in
        ``signoff/pending``
+
+Review of the channel macro
+---------------------------
+
+The fifth review read the plan of the channel macro against the
+specification, the leaves' layout scripts and the extracted netlists of the
+last sign-off run, by calculation with nothing simulated. The last column
+names the rows and runs that cover each finding on the drawn macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - On the flat macro signoff renumbers the devices, so no device name
+       holds the switch's instance path. The noise post-processing that
+       takes out the switch's share by path exits 1 and every noise row
+       fails, or without the correction the kit's negative switch noise
+       reads about 6 % low.
+     - high
+     - The switch's devices are those on its mid net (xsw_mid) in the run's
+       netlist, and the path rule stays for hierarchical runs. Tests cover
+       flat names, both name orders, two candidate nets and a netlist
+       without the mid net, which must fail.
+     - rows noise, noise_stretch and noise_low_supply at every corner on
+       the extracted macro
+   * - F2
+     - xdcr on the west edge and vout on the east edge, with rails abutting
+       east to west: in a row of seven, channel k's output would meet
+       channel k+1's transducer pin.
+     - high
+     - The east and west edges carry only the rails. xdcr leaves on the
+       north edge, vout with the digital group on the south edge, and the
+       LEF pins follow.
+     - lef check of ``signoff/channel.toml``; the pin table of the
+       datasheet's Layout section
+   * - F3
+     - The loop testbench kept a schematic wrapper with ideal wires once
+       the channel is drawn, a flat macro with fb tied to vout has no node
+       for the loop probe, and a leaf's layout fault would rebuild only its
+       leaf.
+     - high
+     - The macro script also draws cicrx_open, with fb and the bias block's
+       three loop cuts as ports. Both are listed with their layouts and
+       rebuilt by ``make layout`` whenever a leaf's GDS changes.
+     - rows phase_margin and phase_margin_open at every corner on the
+       extracted cicrx_open; planted fault tia_rz_shorted, rebuilt through
+       the macro and caught by phase_margin_open
+   * - F4
+     - A 2 mV rail budget set for one macro: abutted in a row of seven fed
+       at both ends, each macro's rail carries its neighbours' current, and
+       no extraction shows the drop.
+     - medium
+     - vdd and vss are 24 um wide on metal5, 1.83 mV at the middle channel
+       at ff_hot by calculation.
+     - rail-width calculation in the design notes (Channel macro); the
+       array testbenches with rail resistance are not built yet
+   * - F5
+     - The natural column of four leaves beside the bias block needs more
+       than 0.1 mm^2.
+     - medium
+     - Area budget 0.12 mm^2. The macro places tia, trsw and lsdyn above
+       the rails and bias and idac below them, 0.101 mm^2.
+     - goal on cicrx.area_um2 in ``signoff/channel.toml``
+
+Review of the drawn channel
+---------------------------
+
+The sixth review reran the burst testbench of the channel with every leaf
+drawn, with the terminal voltages of every MOSFET and the level shifter's
+nodes saved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At the rx_gate edges at ff_hot (vdd5 5.5 V) the shifter's cell nodes
+       rang below ground for about 0.4 ns (a_tx -0.60 V, a_rx -0.57 V,
+       hv_hold_n -0.42 V), b_rx stayed 0.19 V above vdd5 for 9 ns and
+       sh_low reached 5.73 V. 5 V devices saw up to 6.1 V against the
+       kit's 5.5 V (5.64 V at tt) and 1.8 V devices up to 2.02 V against
+       1.95 V. Nothing judged the voltage across a device.
+     - medium
+     - The burst and startup testbenches save every node on a MOSFET of
+       the channel, and ``benches/device_stress.py`` gives the largest
+       |vgs|, |vgd| or |vds| of any MOSFET over its rating. The shifter's
+       keepers are 0.42/4 um, its pairs and buffer stacks are held low by
+       NMOS, and its coupled tracks are apart (design notes, Switch and
+       level shifter). stress_burst and stress_burst_idle hold at tt and
+       the ss corners and miss only at ff_hot, where vdd5 is the rating.
+       stress_burst_wake also misses at tt, ss_hot and ss_hot_low through
+       the bias block, and stress_startup at tt through the trim DAC
+       (design notes, Benches).
+     - rows stress_burst, stress_burst_idle, stress_burst_wake and
+       stress_startup at every corner; ``tests/test_device_stress.py``

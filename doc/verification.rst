@@ -6,10 +6,11 @@ The channel is verified by plain ngspice testbenches in ``benches/``, which
 and, where matching matters, over fixed-seed mismatch samples at tt. Every
 leaf of the channel (the TIA core with Rf, Cf and Cc, the switch, the level
 shifter, the trim DAC, the comparator and the bias block) is drawn, so
-every testbench simulates the leaves' netlists as Magic extracts them from
-the built GDS, with capacitance only. Only the top-level wires of the
-channel, which are not drawn, keep their estimated wire loads in
-``spice/cicrx.spice``.
+the channel is drawn as one macro with its own top-level wiring. Every
+testbench of the channel simulates the flat netlist that Magic extracts
+from the built macro (cicrx, or cicrx_open for the loop testbench), with
+capacitance only, and every testbench of one leaf simulates that leaf as
+extracted.
 
 The corners are tt (1.8 V, 5.0 V, 27 C), ss_cold (1.71 V, 4.5 V, -20 C,
 passives high), ss_hot (1.71 V, 4.5 V, 85 C, passives high), ff_hot (1.89 V,
@@ -52,7 +53,8 @@ Testbenches
      - reset and SAR search, cal_sar in d_cosim
      - cycles, residual_mv, offset_before_mv, vcm_shift_decision_mv
    * - comp
-     - comparator alone, slow ramp, one decision a strobe
+     - comparator alone, slow ramp, one decision a strobe, stopped at the
+       first high decision
      - offset_mv
    * - power
      - one frame at mid-code, averaged over 2 us
@@ -175,6 +177,11 @@ match with Magic and Netgen, and its rows on the extracted netlist.
      - ``signoff/lsdyn.toml``
      - block_td (lsdyn_block testbench): g_s1 rise to g_s2 rise into the
        switch between 8 and 15 ns
+   * - cicrx, cicrx_open
+     - ``signoff/channel.toml``
+     - macro_bandwidth (ac testbench on the macro alone) at every corner of
+       the channel, the LEF check of cicrx, and the goal of at most
+       0.12 mm^2 on the area of LVS
 
 CPU budget
 ----------
@@ -252,6 +259,18 @@ with eight cores and an empty HOME, took 1235 s after its package
 installation. ``signoff run signoff/cicrx.toml`` took 1055 s of wall time
 and 120 CPU-minutes there, and the seven configurations together 124
 CPU-minutes.
+
+The comparator testbench once ran to the end of its ramp at the default
+reltol of 1e-3, with the 0.2 ns step cap that its print step implies. Its
+30 samples took 15.1 CPU-minutes in one ``signoff sim`` run at tt. At that
+tolerance a single decision moved by up to 0.75 mV when only the step cap
+changed, because the pair's imbalance at a decision lies far below the
+tolerance on the latch nodes. The testbench now runs at a reltol of 1e-4
+with steps of up to 10 ns and stops at the first high decision. The same
+samples then took 2.8 CPU-minutes, and the offset sigma moved from 1.958 to
+1.971 mV. The new testbench's decks for the same samples, run outside
+signoff with a reltol of 1e-5, gave 1.975 mV, with the same offset in 29 of
+the 30 samples and the other one strobe step (0.15 mV) away.
 
 Crossings
 ---------
@@ -2105,16 +2124,20 @@ to 20 mm with seed 1.
 over 30 mismatch samples, draws 1000 offsets from the samples' spread, and
 renders the echo records for fat of 2, 10 and 20 mm. It writes
 ``doc/model_residuals.png`` and ``doc/model_records.png`` and the table below.
-It was last run with tia and trsw extracted and the other leaves as
-schematics, before the tail and Cf of the TIA changed, and has not been run
-again since every leaf was drawn.
+It was last run on commit f86985d with every leaf extracted. The sources were
+those of the commit except the comparator testbench, which already ran at a
+reltol of 1e-4 and stopped at its first high decision. Against the run before,
+made with only tia and trsw extracted, the mean output offset at mid-code went
+from 1.53 to -1.57 mV, its sigma from 1.73 to 2.01 mV and the comparator's
+offset sigma from 1.79 to 1.97 mV. The worst residual rose from 6.44 to
+6.85 mV.
 
 .. begin model
 
 Calibration over 1000 offset draws and echo records at tt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/cicrx.toml model --corner tt --out build/model/nominal && signoff sim signoff/cicrx.toml model --corner tt --samples 30 -j 6 --out build/model/samples && python -m model.records build/model/nominal/spec/model/tt build/model/samples/spec/model doc/model_residuals.png doc/model_records.png``
+``signoff sim signoff/cicrx.toml model --corner tt --out build/model/nominal && signoff sim signoff/cicrx.toml model --corner tt --samples 30 -j 3 --out build/model/samples && python -m model.records build/model/nominal/spec/model/tt build/model/samples/spec/model doc/model_residuals.png doc/model_records.png``
 
 .. list-table::
    :header-rows: 1
@@ -2127,7 +2150,7 @@ Calibration over 1000 offset draws and echo records at tt
      - Status
    * - calibration residual
      - max 10
-     - 6.44
+     - 6.85
      - mV
      - model, 30 samples, 1000 draws
      - met
@@ -2139,37 +2162,37 @@ Calibration over 1000 offset draws and echo records at tt
      - reported
    * - output offset at mid-code, mean
      - ..
-     - 1.53
+     - -1.57
      - mV
      - model, 30 samples, 1000 draws
      - reported
    * - output offset at mid-code, sigma
      - ..
-     - 1.73
+     - 2.01
      - mV
      - model, 30 samples, 1000 draws
      - reported
    * - comparator offset, sigma
      - max 3
-     - 1.79
+     - 1.97
      - mV
      - model, 30 samples, 1000 draws
      - met
    * - dac step at the output
      - ..
-     - 0.553
+     - 0.550
      - mV
      - model, 30 samples, 1000 draws
      - reported
    * - boundary error, fat 2 mm
      - max 0.2
-     - 0.00041
+     - 0.00039
      - mm
      - model, nominal devices, seed 1
      - met
    * - boundary error, fat 10 mm
      - max 0.2
-     - 0.00023
+     - 0.00022
      - mm
      - model, nominal devices, seed 1
      - met
@@ -2213,11 +2236,13 @@ the drawn core with, so the same patch is now aimed at the lvs check of
      - the vcm tap is taken from the top link after the eighth divider
        segment rather than the sixth, which puts vcm near a ninth of vdd
      - lvs of bias (``signoff/bias.toml``)
-   * - tia_in_wire_load_pf (schematic)
-     - the wire load at tia_in in ``spice/cicrx.spice`` typed in picofarads
-       (50 pF) instead of femtofarads. The block testbenches that feed the
-       model never see top-level wires, so only the channel slows down
-     - model_bandwidth
+   * - model_amp_load_nf (model testbench)
+     - the load on the amplifier output in ``benches/model_amp.sp`` typed in
+       nanofarads (1 nF) instead of picofarads. No netlist of the chip
+       changes, so LVS cannot see it, but the model's gain fit takes the
+       lowered output pole
+     - model_bandwidth (80.3 % at tt against at most 10 %, 0.50 % without
+       the fault)
    * - sar_inverted_decision
      - the SAR keeps the trial bit when the comparator reports vout below vcm
      - logic_bench

@@ -257,6 +257,11 @@ rect metal2 [expr {$x1 - 0.19}] [expr {$y - 0.19}] [expr {$x2 + 0.19}] [expr {$y
 set x_pd_n [expr {($x1 + $x2) / 2.0}]
 riser $x_pd_n $y $t_pd_n
 
+# pd down through the gap in the ring straps to a stack between the nbias and vr tracks, where
+# the channel reaches it from above, because pd_n's metal2 covers the gate bar
+rect metal1 59.6 4.1 59.9 11.9
+stack 1 4 59.75 4.43
+
 # pd_b: the second pair's drains on metal2 above the devices, out to the gates of xvcut and xnbdn
 set y_pd_b [expr {$p_edge + 1.8}]
 lassign [gate_via xnbdn] x_nbdn

@@ -137,8 +137,9 @@ set y_n18 10.0
 set g18_bottom [expr {$y_n18 + 3.4}]
 set g18_top [tracks g18 $g18_bottom $pitch {rx_gate rx_n rx hold hold_n d1 d3 d4 rxd}]
 set y_p18 [expr {$g18_top + 1.9}]
-tracks n18.s [expr {$y_n18 - 3.1}] -$pitch {rx_n rx rx_b hold_n hold_t d2 d4 rxd rxd_b vss}
-set p18_top [tracks p18.s [expr {$y_p18 + 1.6}] $pitch {rx_n rx rx_b hold_n hold_t d2 d4 rxd rxd_b vdd}]
+# no inverter's output runs beside its input, whose edge would kick it past the rail
+tracks n18.s [expr {$y_n18 - 3.1}] -$pitch {rx_n rx_b hold_n d2 rxd rx hold_t d4 rxd_b vss}
+set p18_top [tracks p18.s [expr {$y_p18 + 1.6}] $pitch {rx_n rx_b hold_n d2 rxd rx hold_t d4 rxd_b vdd}]
 row n18 $y_n18 1 g18 n18.s
 row p18 $y_p18 0 g18 p18.s
 
@@ -169,7 +170,7 @@ set lv_right [expr {$column - 0.8}]
 # delay resistors, two segments a stage joined at the top, their lower ends two tracks below d1
 # so that d1 and d3 stay short and their vias keep apart
 set xr 1.8
-set segment 31.5
+set segment 30.0
 set foot [expr {$track(g18,d1) - 2 * $pitch}]
 set yr [expr {$foot + $segment / 2.0 + 0.9975}]
 res res_high_po_0p35 rd $xr $yr $segment 4
@@ -188,11 +189,14 @@ set xa 17.5
 set xb [expr {$xa + 21.5}]
 set xs 54.0
 set hv_bottom [expr {$p18_top + 4.5}]
+# hold_n and hold_t, rxd and rxd_b, and b_rx and b_tx run on tracks apart, and in the pmos
+# gate channel the hold nets lie between the nets of cells A and B. a node released by one
+# edge was kicked past its rail by a neighbour switching on the same edge.
 set nc_top [stacked nc $hv_bottom 4 \
-    {{sh_low rx s1_n} {s2_low rx_b} a_rx b_rx b_tx {s2_n rxd} {sh_n rxd_b} {g_sh hold_t} \
-        {g_s2 hold_n} vdd vdd_lost} \
-    {{s1_n g_s2} {g_s1 s2_n} {a_tx b_tx} {a_rx b_rx} {hv_hold_n s2_s} {hv_hold sh_low} \
-        {vdd_lost s2_low} sh_s sh_n g_sh vss}]
+    {{sh_low rx s1_n hv_hold b_rx} {s2_low rx_b} a_rx hv_hold_n {b_tx a_tx} {s2_n rxd} \
+        {g_sh hold_t} {sh_n rxd_b} vdd {g_s2 hold_n} vdd_lost} \
+    {{s1_n g_s2} {g_s1 s2_n} {a_tx b_tx} {a_rx b_rx} hv_hold_n {hv_hold sh_low} \
+        {vdd_lost s2_low} sh_s sh_n {g_sh s2_s} vss}]
 
 place nc 7.6 1.2 {
     {nfet_g5v0d10v5 l_n 0.42 2 vdd_lost vdd vss}
@@ -203,6 +207,15 @@ place nc $xa 1.2 {
     {nfet_g5v0d10v5 a_ntx 2 0.5 a_tx rx vss}
     {nfet_g5v0d10v5 a_nrx 2 0.5 a_rx rx_b vss}
     {nfet_g5v0d10v5 l_arx 1 0.5 a_rx vdd_lost vss}
+}
+# low keepers of cells A and hold, and of the buffers' stack nodes, in the free space of cell A
+place nc [expr {$xa + 6.84}] 1.2 {
+    {nfet_g5v0d10v5 a_nktx 1 0.5 a_tx a_rx vss}
+    {nfet_g5v0d10v5 a_nkrx 1 0.5 a_rx a_tx vss}
+    {nfet_g5v0d10v5 h_kh 1 0.5 hv_hold_n hv_hold vss}
+    {nfet_g5v0d10v5 h_kl 1 0.5 hv_hold hv_hold_n vss}
+    {nfet_g5v0d10v5 s2_ks 1 0.5 s2_s b_tx vss}
+    {nfet_g5v0d10v5 sh_ks 1 0.5 sh_s b_rx vss}
 }
 place nc $xb 1.2 {
     {nfet_g5v0d10v5 b_ntx 2 0.5 b_tx rxd vss}
@@ -227,7 +240,7 @@ set nmos_right [expr {$x - 1.2}]
 
 set pmos_bottom [expr {$nc_top + 4.5}]
 set pc_top [stacked pc $pmos_bottom 8 \
-    {{s1_n sh_low} s2_low s2_n sh_n g_sh g_s2 a_rx a_tx b_rx b_tx hv_hold hv_hold_n vdd5} \
+    {{s1_n sh_low} s2_low s2_n sh_n g_sh g_s2 a_tx a_rx hv_hold b_rx hv_hold_n b_tx vdd5} \
     {{s1_n a_tx_p b_tx_p g_s2} {g_s1 a_tx_e b_tx_e s2_n} {a_tx b_tx sh_low} \
         {a_rx_p b_rx_p s2_low} {a_rx_e b_rx_e sh_n} {a_rx b_rx g_sh} hv_hold_n hv_hold \
         vdd_lost vdd5}]
@@ -265,10 +278,10 @@ set x [place pc $xs 0.3 {
 set pmos_right [expr {$x - 0.3}]
 
 # keepers of cell A, with shorted copies in cell B
-place k1 $xa 0 {{pfet_g5v0d10v5 a_ktx 0.42 20 a_tx a_rx vdd5}}
-place k1 $xb 0 {{pfet_g5v0d10v5 b_ktx 0.42 20 vdd5 vdd5 vdd5}}
-place k2 $xa 0 {{pfet_g5v0d10v5 a_krx 0.42 20 a_rx a_tx vdd5}}
-place k2 $xb 0 {{pfet_g5v0d10v5 b_krx 0.42 20 vdd5 vdd5 vdd5}}
+place k1 $xa 0 {{pfet_g5v0d10v5 a_ktx 0.42 4 a_tx a_rx vdd5}}
+place k1 $xb 0 {{pfet_g5v0d10v5 b_ktx 0.42 4 vdd5 vdd5 vdd5}}
+place k2 $xa 0 {{pfet_g5v0d10v5 a_krx 0.42 4 a_rx a_tx vdd5}}
+place k2 $xb 0 {{pfet_g5v0d10v5 b_krx 0.42 4 vdd5 vdd5 vdd5}}
 
 # rings, each tied from one edge to its rail track
 set p18_ring [expr {$p18_top + 1.0}]

@@ -173,7 +173,7 @@ def in_band(path, band_hz, columns):
 
 
 def read_burst(path):
-    time, vout, vin = read_columns(path, ("time", "v(vout)", "v(xchan.xcore.tia_in)"))
+    time, vout, vin = read_columns(path, ("time", "v(vout)", "v(xchan.tia_in)"))
     if time[0] > VIEW_S[0] or time[-1] < VIEW_S[1] or np.any(np.diff(time) <= 0):
         raise InputError(f"{path}: time does not rise through {VIEW_S[0] * 1e9:g} to {VIEW_S[1] * 1e9:g} ns")
     return time, vout, vin

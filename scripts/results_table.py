@@ -13,6 +13,7 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ss_hot_low")
+MACROS = ("cicrx", "cicrx_open")
 SOURCES = {"schematic": "schematic", "configured": "schematic", "layout": "extracted layout"}
 
 
@@ -62,6 +63,9 @@ def drawn(cells_spice):
     found = sorted({cell for cell, extracted in headers if extracted})
     if not found:
         return "schematic"
+    macros = [cell for cell in found if cell in MACROS]
+    if macros and len(found) == len({cell for cell, _ in headers}):
+        return "extracted macro " + " and ".join(macros)
     if len(found) == len({cell for cell, _ in headers}):
         return "extracted"
     return "extracted " + " and ".join(found) + ", other blocks schematic"

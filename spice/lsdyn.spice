@@ -21,20 +21,21 @@ xhold_n hold_t hold_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 * each stage is a poly resistor into a gate capacitor. R times C moves about 1.4 times over the
 * corners against about 2 for the MOS current, because ss raises R but thickens the oxide and
 * lifts the threshold, which lowers C, and ff does the reverse.
-* 65 k of res_high_po in two 31.5 um segments into a 5 um by 2.5 um gate, about 4.5 ns a
+* 62 k of res_high_po in two 30 um segments into a 5 um by 2.5 um gate, about 4.3 ns a
 * stage at tt
 * the drawn cell puts about 7 fF of wire on d1 and d3 and 10 to 30 fF on the 5 V nodes, which
-* lengthened td by 2 ns, so the segments were cut from 37.52 um (77 k) to bring td back to
-* 9.2 to 14.2 ns over the corners
+* lengthened td by 2 ns, so the segments were cut from 37.52 um (77 k) to 31.5 um. The shorter
+* keepers of cell A then brought g_s1 about 0.5 ns earlier, and 30 um keeps td within 9 to
+* 14.5 ns over the corners
 * xd2 trips high and xd4 low, which speeds the receive edge by about 1.6 ns against the transmit
 * edge to match the extra wait of g_s2 for g_sh
-xd1ra rx_b d1m vss sky130_fd_pr__res_high_po_0p35 l=31.5
-xd1rb d1m d1 vss sky130_fd_pr__res_high_po_0p35 l=31.5
+xd1ra rx_b d1m vss sky130_fd_pr__res_high_po_0p35 l=30
+xd1rb d1m d1 vss sky130_fd_pr__res_high_po_0p35 l=30
 xd1c vss d1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd3ra d2 d3m vss sky130_fd_pr__res_high_po_0p35 l=31.5
-xd3rb d3m d3 vss sky130_fd_pr__res_high_po_0p35 l=31.5
+xd3ra d2 d3m vss sky130_fd_pr__res_high_po_0p35 l=30
+xd3rb d3m d3 vss sky130_fd_pr__res_high_po_0p35 l=30
 xd3c vss d3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=2.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xd4p d4 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd4n d4 d3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -59,9 +60,22 @@ xa_srx a_rx b_rx a_rx_e vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0
 
 * weak keepers
 * without them leakage pulls the floating high node of cell A down by 1 V in about 25 us at
-* ff_hot. each sources about 4 uA, a fiftieth of the pull-down, and fights it for about 1 ns.
-xa_ktx a_tx a_rx vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xa_krx a_rx a_tx vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ff_hot. each sources about 20 uA, a tenth of the pull-down, and fights it for about 1 ns.
+* at 20 um the channel of the keeper that is on coupled about 12 fF from the falling node onto
+* its gate, the floating low node, which rang to -0.6 V at ff_hot, so they are 4 um long
+xa_ktx a_tx a_rx vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa_krx a_rx a_tx vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* low keepers
+* a transition releases the low node of a pair while its partner falls, and the partner's
+* edge then drags it below ground through the wiring and the gates between them. each pair
+* is cross-coupled with nmos, so the low node is held until its partner has fallen below the
+* threshold, where its own pull-up starts anyway. 1 um, since 0.42 um still let a_rx reach
+* -0.3 V at ff_hot
+xa_nktx a_tx a_rx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa_nkrx a_rx a_tx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xh_kh hv_hold_n hv_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xh_kl hv_hold hv_hold_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cell B
 xb_ntx b_tx rxd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -92,8 +106,9 @@ xh_pl hv_hold hv_hold_n vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1
 * the 0.2 pF capacitor couples about 0.9 of vdd5 onto vdd_lost against its gate loads and
 * about 25 fF of drawn wire; with 50 fF the drawn cell reached only 0.78, and g_s1 followed
 * vdd5 to 1.4 V during a vdd5-first ramp
-* the drawn a_rx couples about 13 fF to vdd5, mostly through the keeper gate, so its pull-down
-* is as strong as the one on b_rx; a 0.42/2 device let a_rx follow vdd5 to 0.5 V at ff_hot
+* the drawn a_rx coupled about 13 fF to vdd5, mostly through the gate of the 20 um keeper, so
+* its pull-down is as strong as the one on b_rx; a 0.42/2 device let a_rx follow vdd5 to 0.5 V
+* at ff_hot
 * vdd_lost rides up with vdd5 and is held there while vdd is absent, so the pull-downs force
 * transmit and hold; it droops about 0.1 mV/us at ff_hot
 xl_n vdd_lost vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -116,12 +131,17 @@ xs2_p1 s2_n b_rx vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.5
 xs2_p1b s2_n sh_low vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2_n1 s2_n b_rx s2_s vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2_n1b s2_s sh_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* with b_rx low the stack node floated, and sh_low turning its device off left it at -0.5 V at
+* tt under 5 V on s2_n. it is held at vss only while the upper device is off, so no path
+* from s2_n opens, and sized like the low keepers
+xs2_ks s2_s b_tx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2_p2 g_s2 s2_n vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs2_n2 g_s2 s2_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsh_p1 sh_n b_tx vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsh_p1b sh_n s2_low vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsh_n1 sh_n b_tx sh_s vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsh_n1b sh_s s2_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsh_ks sh_s b_rx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsh_p2 g_sh sh_n vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsh_n2 g_sh sh_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

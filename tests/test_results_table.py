@@ -125,3 +125,13 @@ def test_characteristics_without_values_fail(tmp_path, monkeypatch):
     config, values_csv = sheet_inputs(tmp_path, ["noise,tt,6.6,pA/rtHz,layout"])
     with pytest.raises(ValueError):
         results_table.characteristics(config, values_csv)
+
+
+def test_extracted_macro_is_named(tmp_path):
+    for bench, cell in (("ac", "cicrx"), ("loop", "cicrx_open"), ("ron", "trsw")):
+        run = tmp_path / "spec" / bench / "tt"
+        run.mkdir(parents=True)
+        (run / "cells.spice").write_text(f"* The cells of bench {bench}\n* {cell}, extracted by Magic\n"
+                                         f".subckt {cell} a b\n.ends\n")
+    assert results_table.bench_sources(tmp_path / "spec") == {
+        "ac": "extracted macro cicrx", "loop": "extracted macro cicrx_open", "ron": "extracted"}

@@ -43,12 +43,37 @@ renders pulse-echo records of skin, fat and muscle. The datasheet is doc/datashe
 | comp | spice/comp.spice | inp inn strobe out vdd vss |
 | bias | spice/bias.spice | iref vcm vpre nbias pbias vr vr_fb dr dr_fb dm dm_fb pd vdd vss |
 | cicrx | spice/cicrx.spice | xdcr vout vcm iref rx_gate hold pd trim5 trim4 trim3 trim2 trim1 trim0 strobe cmp vdd vdd5 vss |
+| cicrx_open | spice/cicrx.spice | xdcr vout fb vcm iref rx_gate hold pd trim5 trim4 trim3 trim2 trim1 trim0 strobe cmp vr vr_fb dr dr_fb dm dm_fb vdd vdd5 vss |
 | cal_sar | rtl/cal_sar.sv | clk rst_n rx_en sleep cmp trim[5:0] strobe cal_done rx_gate hold pd |
 
-The TIA's fb port is the far end of Rf and Cf. The channel ties it to out; the loop testbench
-opens the loop there for Tian's method. In the same way the bias block brings out both ends of
-its three loops (vr and vr_fb at the replica pair's gate, dr and dr_fb and dm and dm_fb at the
-gates of the two boosts), which the channel ties together and the bias loop testbench cuts.
+The channel is drawn as one macro, 316.5 x 319 um, whose copies abut east to west. The east and
+west edges carry only the rails, xdcr leaves on the north edge towards the pads, and the other
+signals leave on the south edge towards the ADC and the logic:
+
+```
+                       north: xdcr (metal4)
+      +--------------------------------------------------+
+  vdd5 ================================================== vdd5
+      | comp | tia               | trsw | lsdyn   |       |
+   vdd ================================================== vdd
+   vss ================================================== vss
+      | bias                      |  | idac            |  |
+      +--------------------------------------------------+
+       south: iref vcm strobe cmp pd  vout  trim5..trim0  rx_gate hold
+```
+
+| Pin | Edge | Metal |
+|---|---|---|
+| xdcr | north | metal4 |
+| iref, vcm, strobe, cmp, pd, vout, rx_gate, hold | south | metal5 |
+| trim5 to trim0 | south | metal3 |
+| vss, vdd, vdd5 | west and east | metal5 |
+
+The TIA's fb port is the far end of Rf and Cf. The channel ties it to out. In the same way the bias block brings out both ends of its three
+loops (vr and vr_fb at the replica pair's gate, dr and dr_fb and dm and dm_fb at the gates of the
+two boosts), which the channel ties together and the bias loop testbench cuts. cicrx_open is the
+same macro with all four loops left apart, each end a port, so that the loop testbench can open
+the amplifier's loop at fb for Tian's method on the drawn channel.
 
 ## Sleep mode
 
@@ -183,7 +208,9 @@ The project needs `signoff`, the sign-off tool installed on the design machines.
 testbenches at every corner and mismatch sample and holds each figure to the specification
 (signoff/cicrx.limits.toml, included by signoff/cicrx.toml). Each drawn leaf has a configuration
 of its own (signoff/tia.toml, trsw.toml, comp.toml, idac.toml, bias.toml and lsdyn.toml), which
-requires zero DRC errors, an LVS match and a row on the extracted cell alone. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in
+requires zero DRC errors, an LVS match and a row on the extracted cell alone. signoff/channel.toml
+does the same for the macro and cicrx_open, checks the macro's LEF, holds its area to 0.12 mm^2
+and includes the channel's corners (signoff/channel.limits.toml). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in
 signoff/pending, and SIGNOFF FAIL means that something else failed.
 
 ## Use
@@ -195,7 +222,7 @@ the SKY130 PDK under $PDK_ROOT), two commands do all set-up themselves:
 |---|---|
 | `make echo` | builds the logic, runs one calibration and an echo frame at the typical corner, and writes build/echo_tt.png |
 | `make test` | runs the logic's self-checking testbench and reset test, and the tests of the model, the flow's report reader and the measurement scripts |
-| `make layout` | builds the GDS of every drawn leaf in build/layout from its Magic script |
+| `make layout` | builds the GDS of every drawn leaf, the channel macro with its LEF and cicrx_open in build/layout from their Magic scripts |
 | `bash flow/run.sh` | takes rtl/cal_sar.sv through the stock OpenROAD flow on sky130hd at the slow and fast corners, in build/flow, and prints the slack of each corner and the logic's leakage and power at 10 MHz |
 
 `make signoff` runs `signoff run` on every configuration in signoff/, and `bash .ci/run` does what
@@ -206,6 +233,15 @@ residual over 1000 offset draws and its echo records at tt). `make datasheet-plo
 datasheet's curves from the records of the last sign-off run.
 
 ## Layout
+
+The channel macro is drawn by layout/cicrx.tcl, which places the six leaves from their GDS and
+draws every top-level net as straps and vias at the coordinates it states, on metal3 and metal4
+between the cells and under the rails and on metal5 over them. Magic writes its LEF
+(build/layout/cicrx.lef). vdd and vss are 24 um wide, so that a row of seven macros fed at both
+ends drops at most 2 mV on each rail at the middle channel (the design notes give the
+calculation). `make layout` rebuilds both macros whenever a leaf's GDS changes.
+
+![channel macro](doc/cicrx_layout.png)
 
 Each leaf is a Magic Tcl script in layout/ that places the kit's device generators and draws every
 wire; the procedures the scripts share are in layout/common.tcl. The matching of each cell:
