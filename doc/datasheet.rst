@@ -576,7 +576,7 @@ between them.
    vss ================================================== vss
       | bias (flipped)           |  | idac            |   |
       +--------------------------------------------------+
-       south: iref vcm strobe cmp pd  vout  trim5..trim0  rx_gate hold
+       south: cmp iref vcm pd  vout  strobe trim5..trim0  rx_gate hold
 
 .. list-table::
    :header-rows: 1
@@ -589,6 +589,10 @@ between them.
      - north
      - metal4
      - x 203.5 to 205.5
+   * - cmp
+     - south
+     - metal5
+     - x 1.8 to 3.4
    * - iref
      - south
      - metal5
@@ -597,14 +601,6 @@ between them.
      - south
      - metal5
      - x 39.2 to 40.8
-   * - strobe
-     - south
-     - metal5
-     - x 44.2 to 45.8
-   * - cmp
-     - south
-     - metal5
-     - x 59.1 to 60.7
    * - pd
      - south
      - metal5
@@ -612,7 +608,11 @@ between them.
    * - vout
      - south
      - metal5
-     - x 109.2 to 110.8
+     - x 116.0 to 117.6
+   * - strobe
+     - south
+     - metal5
+     - x 159.2 to 160.8
    * - trim5 to trim0
      - south
      - metal3

@@ -159,6 +159,25 @@ Bias block drawn
    arrays are placed by their bounding box, with metal4 bars joining the
    top plates below each array and the bottom plates above it.
 
+Replica drain lifted above vdd at wake
+   After power-down the replica pair's drain da is held by nothing. xpa is
+   off once da is above vdd, and the pair has no tail current until nbias
+   returns, after vcm has begun to recharge. When nbias returns, vr falls
+   fast and its coupling through xnr pulls the tail from 0.42 to 0.09 V
+   within 60 ns while vcm is already at 0.49 V, and the channel charge of
+   the pair turning on lifts da until the drain junction of xpa clamps it
+   about 0.49 V above vdd. The burst testbench with wake = 1 on the
+   extracted macro reads 2.19 V from the tail to da at tt (stress ratio
+   1.125, 1.062 at ss_hot and 1.027 at ss_hot_low). Two mends were tried on
+   the schematic at tt. A pull-down on the tail in power-down leaves 1.095,
+   because the rising vcm alone lifts da to 2.15 V before the pair
+   conducts, and it slows the wake (vg reaches its awake value at 2.4 us
+   instead of 1.7 us). A weak PMOS (1/4 um) that holds da at vdd from
+   power-down until the pair first pulls da low, with its gate cleared by
+   pd_b and set by a PMOS on da, gives 0.998 with da peaking at 1.84 V. It
+   is not drawn or run at the other corners yet, so stress_burst_wake stays
+   open in ``signoff/pending``.
+
 Switch and level shifter
 ------------------------
 
@@ -301,6 +320,38 @@ td after the keepers were shortened
    resistors were cut from 31.5 to 30 um a segment, which puts td at 8.97 ns
    (ff, -20 C, transmit edge) to 14.43 ns (ss_hot).
 
+Sense nodes above vdd5 at the transmit edge
+   The burst testbench on the extracted channel macro drove sh_low to 5.73 V
+   at ff_hot, 0.23 V above vdd5, while g_sh was at -0.07 V, which put 5.80 V
+   across the gate of the sense NMOS. sh_low is held high only by its
+   0.42/4 um pull-up. When b_rx falls, s2_n rises beside sh_low (0.7 fF of
+   wire) and under the gate of xs2_p1b, and pulls sh_low up with it. s2_low
+   is kicked the same way by sh_n on the receive edge. A shorter pull-up was
+   not used, because the slow rise of the sense node sets most of the
+   break-before-make time. At 0.42/1 um the break-before-make fell from 2.2
+   to 0.5 ns at ff, -20 C. Each sense now has a 0.42/0.5 um PMOS keeper to
+   vdd5 that is gated by the other sense, so a high sense is held firmly
+   while the other switch is still closed. Both keepers are off while both
+   gates are low, so the trip on the receive edge is unchanged. xs2_p1b and
+   xsh_p1b, which only keep a node that is already high, are 1 um wide. In
+   the same testbench sh_low now peaks at 5.57 V, and the largest ratio of
+   the sense devices fell from 1.054 to 1.022. A sh output stage as strong
+   as that of s2 was tried and dropped, because its faster g_sh edges drove
+   sh_low to -0.18 V through the gate of the 0.42/4 um pull-up. The shifter
+   testbench gives td of 10.3 ns at ff_hot and 14.3 ns at ss_hot, and
+   break-before-make of at least 2.0 ns at ff_hot.
+
+Device stress still over the rating at ff_hot
+   vdd5 at ff_hot is 5.5 V, the rating of the 5 V devices, so any excursion
+   of a 5 V node past either rail fails stress_burst there. After the two
+   mends above, stress_burst reads 1.031 at ff_hot (b_tx), with b_tx and
+   b_rx of cell B at -0.17 V because cell B has no low keepers, b_rx at
+   5.63 V, s2_low at -0.14 V and hv_hold_n at 5.62 V. The switch gates alone
+   overshoot vdd5 by 14 to 32 mV, which gives 1.003. The row stays open in
+   ``signoff/pending``. Low keepers in cell B, which need a tighter gap in
+   the NMOS row and cost td at ss_hot, and tracks that keep g_s2 and s2_n
+   apart are not tried yet.
+
 Trim DAC, comparator and calibration logic
 ------------------------------------------
 
@@ -398,6 +449,23 @@ Layout procedures that shadow others
    the same trap as ``switch`` in the switch's script, and three procedures
    of the DAC's script took the names of shared ones added to
    ``layout/common.tcl`` at the same time. Each was renamed.
+
+Trim DAC inputs pushed past the rails
+   The calibration logic's bridges switch trim in 100 ps. In each bit
+   slice, the gate and drain lines of both inverters ran side by side, 1 um
+   apart, so tb reached t through 1.24 fF and trim reached tb through
+   0.86 fF, and the dump switch's gate line ran beside the next bit's trim
+   line (about 0.4 fF). In the SAR step that drops one bit and raises the
+   next on the same edge, t rose 0.16 V above vdd, and the startup
+   testbench on the extracted macro read a device stress of 1.0046 at tt.
+   A resistor in series with the first inverter's gate did little in
+   simulation, because that inverter still drove tb in about 60 ps, and a
+   longer first inverter held t but let trim lift tb by up to 0.45 V. Each
+   slice now has vss lines between the gate and drain lines and beside the
+   dump switch's gate, a vss plate over the trim tracks that have ended,
+   and NMOS gate loads of 1 x 1 um on t and 2 x 1 um on tb. In the startup
+   testbench every trim DAC node stays within 46 mV of the rails, and its
+   worst device reads 0.947 at tt and 0.990 at ff_hot.
 
 Benches
 -------
@@ -627,3 +695,18 @@ Notch beside the pbias track
    The pbias stack's metal3 pad stood 0.06 um proud of the 0.4 um track,
    0.22 um from the pad of the track's own via2, which is under metal3
    spacing. The stack was moved to the track's end.
+
+vcm kicked by the comparator's strobe
+   The first macro ran strobe and cmp straight down over the bias block's
+   vcm filter, whose top plates lie on metal4 under the whole array, gaps
+   included. The extracted macro held 36 fF from strobe and 8 fF from cmp
+   to vcm, and vout ran over the array too (27 fF). With 20 pF on vcm each
+   strobe edge moved it by about 3 mV, and the calibration testbench's
+   largest vcm shift at a decision rose from 0.48 to 1.31 mV at tt and from
+   0.74 to 1.50 mV at ff_hot, against 1 mV. Moving strobe and vout into the
+   gaps between the columns only brought it to 0.89 and 1.07 mV. cmp now
+   runs down the west margin, strobe over the vpre reservoir and vout over
+   the gap beside the vg filter, which leaves 1.1, 0.1 and 2.8 fF, and the
+   shift is 0.52 mV at tt and 0.73 mV at ff_hot (``signoff sim`` of the
+   calibration testbench without mismatch samples).
+

@@ -35,9 +35,11 @@ Testbenches
      - Tian's method at the TIA output, switch closed and open
      - pm_deg, pm_open_deg
    * - noise
-     - ``.noise`` to vout, referred to the xdcr current. Every contribution
-       under the switch instance is taken out and replaced by 4kT Ron in
-       series with C0 (``benches/noise_switch.py``)
+     - ``.noise`` to vout, referred to the xdcr current. The switch's own
+       contributions are taken out and replaced by 4kT Ron in series with C0
+       (``benches/noise_switch.py``). On the flat macro the switch's devices
+       are those on its mid net (xsw_mid) in the run's netlist, in a
+       hierarchical run every device under xchan.xsw
      - in_8mhz_pa, switch_pa, noise_raw_pa
    * - burst
      - two-cycle burst with the motional branch removed; ``idle = 1`` starts
@@ -48,7 +50,10 @@ Testbenches
        50 ns, ahead of the rx_gate, hold and pd edges
      - settle_err_mv, vin_min_v, vin_max_v, vpre_droop_mv, xdcr_at_s2_v,
        step_pc (charge through C0 from s2 closing), kick_cf_pc (Cf times the
-       output step), clip_ns
+       output step), clip_ns, stress_ratio (``benches/device_stress.py``:
+       the largest of abs(vgs), abs(vgd) and abs(vds) of every MOSFET over
+       the run, divided by 1.95 V for 1.8 V devices and 5.5 V for 5 V
+       devices, from the nodes that ``benches/channel_nodes.spice`` saves)
    * - cal
      - reset and SAR search, cal_sar in d_cosim
      - cycles, residual_mv, offset_before_mv, vcm_shift_decision_mv
@@ -62,7 +67,16 @@ Testbenches
    * - startup
      - both supplies from 0 V in either order (vdd5 after calibration in
        order 1), rx_en low, then a burst
-     - ready_us, g_s1_max_v, g_s2_max_v, vin_max_v, vin_min_v
+     - ready_us, g_s1_max_v, g_s2_max_v, vin_max_v, vin_min_v,
+       stress_ratio as in the burst testbench
+   * - coupling
+     - command testbench (``benches/coupling.py``) on the macro's extracted
+       netlist, at no corner because the capacitance is the same at every
+       corner
+     - the capacitance from each of g_s1, g_s2, g_sh, rx_gate, hold,
+       strobe, pd and the largest trim line into tia_in, less what the trsw
+       cell alone holds between the same nets, and tia_in_ground_ff, the
+       whole capacitance from tia_in to vss, vdd and vdd5
    * - echo
      - calibration, an echo frame and a reference frame in one transient
      - tz_dbohm
@@ -182,6 +196,42 @@ match with Magic and Netgen, and its rows on the extracted netlist.
      - macro_bandwidth (ac testbench on the macro alone) at every corner of
        the channel, the LEF check of cicrx, and the goal of at most
        0.12 mm^2 on the area of LVS
+
+Netlists simulated
+------------------
+
+In the sign-off run behind the README's results table, the netlist file
+(cells.spice) and the deck (run.sp) of every testbench's run folder were
+read. Each deck includes only the kit's model files and its cells.spice,
+and holds no subcircuit of the channel's own (the calibration, echo and
+startup decks hold only cal_logic, the logic's d_cosim wrapper). The cells that each testbench
+simulated, all as Magic extracted them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbenches
+     - Cells simulated
+   * - ac, burst, cal, echo, power, startup, sleep, wake, avg_power
+     - cicrx, the flat macro
+   * - noise
+     - cicrx, and trsw alone for the bench's Ron reference
+   * - coupling
+     - cicrx, and trsw alone for the coupling it holds by itself
+   * - loop
+     - cicrx_open, the flat macro with its loops cut
+   * - ron
+     - trsw
+   * - shifter
+     - lsdyn and trsw
+   * - dac
+     - idac and bias
+   * - comp
+     - comp
+   * - bias_loop
+     - bias and trsw
+   * - model
+     - the six leaves, each alone
 
 CPU budget
 ----------

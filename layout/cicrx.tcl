@@ -191,9 +191,11 @@ proc channel {name open} {
     up 3 5 109.98 229.5
     vbar metal5 109.98 220.5 229.5 1.6
     via4 109.98 220.5
-    vbar metal4 109.98 165.5 220.5 0.5
-    via4 109.98 165.5
-    vbar metal5 109.98 0 165.5 1.6
+    vbar metal4 109.98 174.75 220.5 0.5
+    hbar metal4 109.73 117.06 175 0.5
+    vbar metal4 116.81 165.5 175.25 0.5
+    via4 116.81 165.5
+    vbar metal5 116.81 0 165.5 1.6
     up 3 5 125.4 248.1
     vbar metal5 125.4 248.1 282.8 1.6
     hbar metal5 32.7 126.2 282 1.6
@@ -208,15 +210,25 @@ proc channel {name open} {
         vbar metal4 129.88 247.84 253.26 0.52
     }
 
-    # comparator strobe and decision, down the west side
+    # comparator strobe and decision kept off the vcm filter, whose top plates took 36 fF from
+    # a strobe above them: cmp down the west margin, strobe over the vpre reservoir, both
+    # along the strip on metal3
     up 2 4 44.95 225.7
-    vbar metal4 44.95 165.5 225.7 0.5
-    via4 44.95 165.5
-    vbar metal5 44.95 0 165.5 1.6
+    vbar metal4 44.95 178 225.7 0.5
+    stack 3 4 44.95 178
+    hbar metal3 44.69 160.26 178 0.52
+    stack 3 4 160 178
+    vbar metal4 160 165.5 178 0.5
+    via4 160 165.5
+    vbar metal5 160 0 165.5 1.6
     up 2 4 59.93 224.9
-    vbar metal4 59.93 165.5 224.9 0.5
-    via4 59.93 165.5
-    vbar metal5 59.93 0 165.5 1.6
+    vbar metal4 59.93 179.5 224.9 0.5
+    stack 3 4 59.93 179.5
+    hbar metal3 2.34 60.19 179.5 0.52
+    stack 3 4 2.6 179.5
+    vbar metal4 2.6 165.5 179.5 0.5
+    via4 2.6 165.5
+    vbar metal5 2.6 0 165.5 1.6
 
     # shifter inputs, down over the trim DAC
     up 2 4 214.31 234.76
@@ -285,7 +297,7 @@ proc channel {name open} {
         vbar metal4 $x 180 $y 0.8
         via4 $x 180
     }
-    foreach {x y} {20 161.9 85 161.9 100 162.5} {
+    foreach {x y} {20 161.9 95 163.5 100 162.5} {
         up 1 5 $x $y
         vbar metal5 $x $y 168.5 2.0
     }
@@ -301,7 +313,7 @@ proc channel {name open} {
     set index 1
     foreach {pin layer x1 y1 x2 y2} [list \
         xdcr metal4 203.5 [expr {$height - 1.5}] 205.5 $height \
-        vout metal5 109.18 0 110.78 1.5] {
+        vout metal5 116.01 0 117.61 1.5] {
         pin $pin $layer $x1 $y1 $x2 $y2 $index
         incr index
     }
@@ -321,8 +333,8 @@ proc channel {name open} {
         trim2 metal3 175.3 0 175.7 1.5 \
         trim1 metal3 176.3 0 176.7 1.5 \
         trim0 metal3 177.3 0 177.7 1.5 \
-        strobe metal5 44.15 0 45.75 1.5 \
-        cmp metal5 59.13 0 60.73 1.5] {
+        strobe metal5 159.2 0 160.8 1.5 \
+        cmp metal5 1.8 0 3.4 1.5] {
         pin $pin $layer $x1 $y1 $x2 $y2 $index
         incr index
     }

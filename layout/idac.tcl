@@ -281,6 +281,40 @@ foreach bit {5 4 3 2 1 0} {
     hole2 $out(xit) $yj2
     lane $yj2 $out(xit) $x
 
+    # vss shields round tb and t
+    # the trim inputs switch in 100 ps and reached tb and t through about 1 fF of wiring each,
+    # which lifted them 0.15 V past the rails. a line runs between each inverter's gate and
+    # drain, a plate covers the trim tracks that have ended, and a line parts the dump switch's
+    # gate from the next bit's trim.
+    foreach inv {xib xit} {
+        set x [expr {($gate($inv) + $out($inv)) / 2.0}]
+        rect metal2 [expr {$x - 0.07}] $tap3 [expr {$x + 0.07}] [expr {$yr2 + 0.7}]
+        hole1 $x $tap3
+    }
+    set yplate [expr {[lindex $ytrim [expr {5 - $bit}]] - 0.1}]
+    set ytop [expr {[lindex $ytrim 0] + 0.1}]
+    if {$bit < 5} {
+        rect metal3 [expr {$gate(xib) + 0.6}] $yplate [expr {$gate(xib) + $slice + 0.6}] $ytop
+    } else {
+        # one free track here, so a narrow strip kept 0.4 um short of the wide plate
+        rect metal3 [expr {$gate(xib) + 0.5}] [expr {$ytop - 0.3}] [expr {$gate(xib) + $slice + 0.2}] $ytop
+    }
+    rect metal3 [expr {$x0 + 7.965}] $ytop [expr {$x0 + 8.465}] [expr {$yvss - 0.2}]
+    line2 [expr {$x0 + 8.215}] [expr {$yr2 + 1.8}] $yj2
+    hole2 [expr {$x0 + 8.215}] [expr {$yj2 + 0.35}]
+
+    # gate loads on t and tb, joined at the nmos row
+    set xt [expr {$x0 + 4.2}]
+    set xb [expr {$x0 + 6.3}]
+    transistor nfet_01v8 xct$bit 1 1 1 $xt $yr3
+    transistor nfet_01v8 xcb$bit 2 1 1 $xb $yr3
+    foreach name [list xct$bit xcb$bit] {
+        rail $name 0 $tap3
+        rail $name 1 $tap3
+    }
+    gate_lift xct$bit [expr {$out(xit) - $xt - 0.79}]
+    gate_lift xcb$bit [expr {$gate(xit) - $xb - 0.79}]
+
     # switch sources joined under the cascode drain line
     hole1 [sd xso$bit 1] [expr {$yr2 + 0.5}]
     hole1 [sd xsd$bit 0] [expr {$yr2 + 0.5}]

@@ -241,11 +241,11 @@ set nmos_right [expr {$x - 1.2}]
 set pmos_bottom [expr {$nc_top + 4.5}]
 set pc_top [stacked pc $pmos_bottom 8 \
     {{s1_n sh_low} s2_low s2_n sh_n g_sh g_s2 a_tx a_rx hv_hold b_rx hv_hold_n b_tx vdd5} \
-    {{s1_n a_tx_p b_tx_p g_s2} {g_s1 a_tx_e b_tx_e s2_n} {a_tx b_tx sh_low} \
-        {a_rx_p b_rx_p s2_low} {a_rx_e b_rx_e sh_n} {a_rx b_rx g_sh} hv_hold_n hv_hold \
+    {{s1_n a_tx_p b_tx_p g_s2} {g_s1 a_tx_e b_tx_e s2_n} {a_tx b_tx g_sh} \
+        {a_rx_p b_rx_p s2_low} {a_rx_e b_rx_e sh_n} {a_rx b_rx sh_low} hv_hold_n hv_hold \
         vdd_lost vdd5}]
-set k1_top [stacked k1 [expr {$pc_top + 1.8}] 0.42 {a_rx vdd5} {a_tx vdd5}]
-set k2_top [stacked k2 [expr {$k1_top + 1.8}] 0.42 {a_tx vdd5} {a_rx vdd5}]
+set k1_top [stacked k1 [expr {$pc_top + 1.8}] 0.42 {{a_rx s2_low} vdd5} {{a_tx sh_low} vdd5}]
+set k2_top [stacked k2 [expr {$k1_top + 1.8}] 0.42 {{a_tx sh_low} vdd5} {{a_rx s2_low} vdd5}]
 
 place pc 7.6 0.3 {
     {pfet_g5v0d10v5 h_ph 0.42 1 hv_hold_n hv_hold vdd5}
@@ -268,10 +268,10 @@ foreach {cell x stx srx} [list a $xa b_tx b_rx b $xb a_rx a_tx] {
 set x [place pc $xs 0.3 {
     {pfet_g5v0d10v5 s2_p2 8 0.5 g_s2 s2_n vdd5}
     {pfet_g5v0d10v5 s2_p1 2 0.5 s2_n b_rx vdd5}
-    {pfet_g5v0d10v5 s2_p1b 2 0.5 s2_n sh_low vdd5}
+    {pfet_g5v0d10v5 s2_p1b 1 0.5 s2_n sh_low vdd5}
     {pfet_g5v0d10v5 sl_p 0.42 4 sh_low g_sh vdd5}
     {pfet_g5v0d10v5 s2l_p 0.42 4 s2_low g_s2 vdd5}
-    {pfet_g5v0d10v5 sh_p1b 2 0.5 sh_n s2_low vdd5}
+    {pfet_g5v0d10v5 sh_p1b 1 0.5 sh_n s2_low vdd5}
     {pfet_g5v0d10v5 sh_p1 2 0.5 sh_n b_tx vdd5}
     {pfet_g5v0d10v5 sh_p2 4 0.5 g_sh sh_n vdd5}
 }]
@@ -282,6 +282,9 @@ place k1 $xa 0 {{pfet_g5v0d10v5 a_ktx 0.42 4 a_tx a_rx vdd5}}
 place k1 $xb 0 {{pfet_g5v0d10v5 b_ktx 0.42 4 vdd5 vdd5 vdd5}}
 place k2 $xa 0 {{pfet_g5v0d10v5 a_krx 0.42 4 a_rx a_tx vdd5}}
 place k2 $xb 0 {{pfet_g5v0d10v5 b_krx 0.42 4 vdd5 vdd5 vdd5}}
+# sense keepers above the senses
+place k1 60.0 0 {{pfet_g5v0d10v5 sl_k 0.42 0.5 sh_low s2_low vdd5}}
+place k2 60.0 0 {{pfet_g5v0d10v5 s2l_k 0.42 0.5 s2_low sh_low vdd5}}
 
 # rings, each tied from one edge to its rail track
 set p18_ring [expr {$p18_top + 1.0}]
@@ -350,7 +353,8 @@ spine g_s2 54.5
 spine s2_n 55.6
 spine sh_low 59.8
 spine s2_low 64.5
-spine g_sh 66.8
+# the macro's g_sh strap lands on this spine at 73.3, above its highest track
+spine g_sh 66.8 73.3
 spine sh_n 69.5
 
 # ports

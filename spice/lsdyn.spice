@@ -127,8 +127,10 @@ xs1_n1 s1_n a_rx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 
 xs1_p2 g_s1 s1_n vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs1_n2 g_s1 s1_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * g_s2 and g_sh each wait for the other to fall below about 1 V
+* the pull-ups gated by the senses only keep a node that is already high, so they are 1 um wide
+* to halve their overlap onto the sense nodes
 xs2_p1 s2_n b_rx vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2_p1b s2_n sh_low vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2_p1b s2_n sh_low vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2_n1 s2_n b_rx s2_s vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2_n1b s2_s sh_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * with b_rx low the stack node floated, and sh_low turning its device off left it at -0.5 V at
@@ -138,17 +140,30 @@ xs2_ks s2_s b_tx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 xs2_p2 g_s2 s2_n vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs2_n2 g_s2 s2_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsh_p1 sh_n b_tx vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsh_p1b sh_n s2_low vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsh_p1b sh_n s2_low vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsh_n1 sh_n b_tx sh_s vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsh_n1b sh_s s2_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsh_ks sh_s b_rx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* an output stage as strong as that of g_s2 sped the g_sh edges, which then drove sh_low
+* 0.18 V below vss through the gate of the sense pull-up
 xsh_p2 g_sh sh_n vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsh_n2 g_sh sh_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * low-threshold sense of the switch gates, a weak pull-up against a strong pull-down so they
 * flip near 1 V
+* the slow rise of a sense node through its 0.42/4 um pull-up gives most of the 2.2 ns of
+* break-before-make at ff_hot; 0.42/1 um left 0.53 ns at ff, -20 C
 xsl_p sh_low g_sh vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsl_n sh_low g_sh vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 x2l_p s2_low g_s2 vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 x2l_n s2_low g_s2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sense keepers
+* the high sense node is kicked by the other buffer's first stage, whose output rises beside it
+* and under its gate, and behind the weak pull-up sh_low rose 0.23 V above vdd5 at ff_hot. each
+* high sense is held firmly while the other sense is low, that is until the other gate has
+* fallen. both are off while both gates are low, so the senses still rise through their weak
+* pull-ups alone
+xsl_k sh_low s2_low vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x2l_k s2_low sh_low vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends lsdyn

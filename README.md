@@ -59,13 +59,13 @@ signals leave on the south edge towards the ADC and the logic:
    vss ================================================== vss
       | bias                      |  | idac            |  |
       +--------------------------------------------------+
-       south: iref vcm strobe cmp pd  vout  trim5..trim0  rx_gate hold
+       south: cmp iref vcm pd  vout  strobe trim5..trim0  rx_gate hold
 ```
 
 | Pin | Edge | Metal |
 |---|---|---|
 | xdcr | north | metal4 |
-| iref, vcm, strobe, cmp, pd, vout, rx_gate, hold | south | metal5 |
+| cmp, iref, vcm, pd, vout, strobe, rx_gate, hold | south | metal5 |
 | trim5 to trim0 | south | metal3 |
 | vss, vdd, vdd5 | west and east | metal5 |
 
