@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+import netlist
 from records import MeasureError, print_figures
 
 # the kit's largest operating voltage by model. it bounds the gate oxide and the channel,
@@ -28,7 +29,6 @@ RATINGS_V = {
 PASSIVE = re.compile(r"sky130_fd_pr__(res_(high|xhigh)_po(_\w+)?|cap_mim_m3_[12])")
 PAIRS = (("g", "s"), ("g", "d"), ("d", "s"))
 GROUND = ("0", "gnd")
-COMMENT = re.compile(r"(\s\$|;).*")
 
 
 @dataclass
@@ -45,26 +45,12 @@ class Device:
 def statements(path, skip):
     """Lower-case statements of a file and the files it includes, less comments, .control blocks and the kit's files."""
     try:
-        lines = Path(path).read_text().lower().splitlines()
+        text = Path(path).read_text()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    found, control = [], False
-    for line in lines:
-        line = COMMENT.sub("", line).strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith(".control"):
-            control = True
-        elif line.startswith(".endc"):
-            control = False
-        elif control:
-            continue
-        elif line.startswith("+"):
-            if not found:
-                raise MeasureError(f"{path}: a continuation with nothing to continue")
-            found[-1] += " " + line[1:]
-        else:
-            found.append(line)
+    found = netlist.statements(text)
+    if found and found[0].startswith("+"):
+        raise MeasureError(f"{path}: a continuation with nothing to continue")
     for statement in found:
         words = statement.split()
         if words[0] in (".include", ".inc"):

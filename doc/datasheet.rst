@@ -191,8 +191,9 @@ Electrical characteristics
 --------------------------
 
 The table below is written by ``scripts/results_table.py --datasheet`` from
-the sign-off run (``signoff run signoff/cicrx.toml``) of the commit that
-carries it. Min and max are taken over the five corners of that run: tt
+the sign-off run (``signoff run signoff/cicrx.toml``) that ``.ci/run`` made
+on a clean clone of commit 346510d, with the channel drawn as one macro.
+Later commits change only documents and plots. Min and max are taken over the five corners of that run: tt
 (1.8 V, 5.0 V, 27 C), ss_cold (1.71 V, 4.5 V, -20 C, passives high), ss_hot
 (1.71 V, 4.5 V, 85 C, passives high), ff_hot (1.89 V, 5.5 V, 85 C, passives
 low) and ss_hot_low (ss, 1.71 V, 4.5 V, 85 C, passives low). Typ is tt. The
@@ -221,71 +222,71 @@ analysis.
      - 75.17
      - dBohm
      - >= 71 and <= 77
-     - extracted
+     - extracted macro cicrx
    * - -3 dB bandwidth
      - C0 17.5 pF, 1 pF load
-     - 14.41
+     - 14.42
      - 18.74
      - 22.27
      - MHz
      - >= 10
-     - extracted
+     - extracted macro cicrx
    * - Peaking
      - C0 17.5 pF, 1 pF load
      - 0
-     - 0.03064
-     - 0.4135
+     - 0.0332
+     - 0.4228
      - dB
      - <= 1
-     - extracted
+     - extracted macro cicrx
    * - Loop phase margin, switch closed
      - ..
-     - 63.32
-     - 71.06
-     - 78.93
+     - 63.21
+     - 70.98
+     - 78.88
      - deg
      - >= 55
-     - extracted
+     - extracted macro cicrx_open
    * - Loop phase margin, switch open
      - ..
-     - 67.3
-     - 74.45
-     - 75.98
+     - 67.5
+     - 74.41
+     - 75.85
      - deg
      - >= 45
-     - extracted
+     - extracted macro cicrx_open
    * - Input current noise at 8 MHz
      - estimate from .noise
-     - 5.338
-     - 6.225
-     - 7.449
+     - 5.334
+     - 6.218
+     - 7.438
      - pA/rtHz
      - <= 12
-     - extracted
+     - extracted macro cicrx
    * - Output error 300 ns after the burst
      - two 8 MHz cycles, 0 to 5 V
-     - 0.03289
-     - 0.1664
-     - 0.6572
+     - 0.1065
+     - 0.4141
+     - 0.4529
      - mV
      - <= 10
-     - extracted
+     - extracted macro cicrx
    * - Lowest tia_in during a frame
      - ..
-     - 0.2208
-     - 0.2416
-     - 0.3001
+     - 0.2076
+     - 0.2455
+     - 0.2755
      - V
      - >= -0.3
-     - extracted
+     - extracted macro cicrx
    * - Highest tia_in during a frame
      - ..
-     - 0.697
-     - 0.7712
-     - 0.7832
+     - 0.7022
+     - 0.7722
+     - 0.7853
      - V
      - <= 1.98
-     - extracted
+     - extracted macro cicrx
    * - Calibration time
      - clk 10 MHz
      - 43
@@ -293,23 +294,23 @@ analysis.
      - 43
      - cycles
      - <= 80
-     - extracted
+     - extracted macro cicrx
    * - Output offset after calibration
      - nominal devices
-     - 0.0236
-     - 0.0236
-     - 0.5028
+     - 0.024
+     - 0.024
+     - 0.5025
      - mV
      - <= 10
-     - extracted
+     - extracted macro cicrx
    * - Power
      - one frame at mid-code
-     - 1.357
-     - 1.357
-     - 1.357
+     - 1.356
+     - 1.356
+     - 1.356
      - mW
      - <= 6
-     - extracted
+     - extracted macro cicrx
    * - Ron(s1) + Ron(s2)
      - gates at vdd5
      - 53.83
@@ -328,33 +329,33 @@ analysis.
      - extracted
    * - rx_gate to g_s1 delay
      - ..
-     - 1.93
-     - 2.061
-     - 2.684
+     - 1.521
+     - 1.613
+     - 2.086
      - ns
      - <= 5
      - extracted
    * - vdd5 charge a transition
      - ..
-     - 3.015
-     - 3.687
-     - 4.303
+     - 2.786
+     - 3.325
+     - 3.885
      - pC
      - <= 10
      - extracted
    * - DAC output capacitance
      - mid-code
-     - 32.19
-     - 33.01
-     - 35.04
+     - 32.54
+     - 33.36
+     - 35.39
      - fF
      - <= 300
      - extracted
    * - Model bandwidth error
      - against the ac testbench
-     - 0.0245
-     - 0.4971
-     - 5
+     - 0.05684
+     - 0.5674
+     - 5.008
      - %
      - <= 10
      - model, from blocks: extracted
@@ -464,8 +465,8 @@ under hold with the switch open. vcm drains to 0 V and tia_in floats near
 vcm, vpre and the bias loops, and the trim code is kept by the logic.
 
 The figures below come from one ``signoff run signoff/cicrx.toml`` with
-every leaf extracted, the run behind the README's results table, at the
-corners named.
+the channel extracted as one macro, the run behind the README's results
+table, at the corners named.
 
 .. list-table::
    :header-rows: 1
@@ -479,15 +480,15 @@ corners named.
      - 1 uA at tt, 10 uA at every corner
      - sleep, with iref still flowing
    * - Wake time, sleep falling to vout within 10 mV of its awake value
-     - 1.37 to 1.75 us (ss_cold)
+     - 1.39 to 1.76 us (ss_cold)
      - 3 us
      - wake, from the channel asleep with iref off
    * - Recovery of the first frame, rx_gate rising 3 us after sleep falls
-     - at most 0.48 mV (ss_cold)
+     - at most 0.44 mV (ss_cold)
      - 10 mV
      - burst with wake = 1
    * - Energy of one wake, 3 us
-     - 1.84 nJ
+     - 1.83 nJ
      -
      - avg_power at tt
    * - Energy of one frame, 30 us
@@ -495,7 +496,7 @@ corners named.
      -
      - avg_power at tt
    * - Analog power at 200 frames a second
-     - 8.40 uW
+     - 8.39 uW
      - 10 uW
      - avg_power at tt
 
@@ -532,10 +533,10 @@ Typical curves
 The curves are drawn by ``scripts/plot_datasheet.py`` (``make
 datasheet-plots``) from the records of the same sign-off run, the model's
 echo records included, except the calibration residual over mismatch, which
-comes from ``make mismatch``. The model's residual over 1000 offset draws
-comes from ``make model-records``, run on commit f86985d with every leaf
-extracted and with the comparator testbench already at a reltol of 1e-4,
-which was not yet committed.
+comes from ``make mismatch``, last run on the leaves with the estimated
+top-level wiring, before the channel was drawn as one macro. The model's residual over 1000 offset draws
+comes from ``make model-records``, run on the sources of commit 346510d
+with every leaf extracted, as the model testbench simulates them.
 
 .. image:: datasheet_tz.png
 

@@ -465,7 +465,9 @@ Trim DAC inputs pushed past the rails
    dump switch's gate, a vss plate over the trim tracks that have ended,
    and NMOS gate loads of 1 x 1 um on t and 2 x 1 um on tb. In the startup
    testbench every trim DAC node stays within 46 mV of the rails, and its
-   worst device reads 0.947 at tt and 0.990 at ff_hot.
+   worst device reads 0.947 at tt and 0.990 at ff_hot. In the burst
+   testbench with wake = 1 at ff_hot, tb4 still reaches 2.04 V from gate to
+   drain (1.046), which stays open with stress_burst_wake.
 
 Benches
 -------
@@ -606,8 +608,8 @@ Wake too close to 3 us at ff with the passives high
    ss_hot and 9.5 mV at that crossing, against 10 mV. The segments were cut
    from 43.32 to 28.16 um (6.5 kohm, 31 uA), which gives the filter a time
    constant of about 0.26 us by calculation. In the sign-off run behind the README's results table
-   the wake takes 1.37 to 1.75 us over the corners (ss_cold the slowest),
-   and the first frame recovers within 0.48 mV. The divider costs about
+   the wake takes 1.39 to 1.76 us over the corners (ss_cold the slowest),
+   and the first frame recovers within 0.44 mV. The divider costs about
    20 uW more in operation (power testbench, 1.357 against 1.339 mW at tt),
    and its noise at 8 MHz rises from about 0.9 to 1.1 nV/rtHz by
    calculation, because the filter pole moves up with the lower resistance.

@@ -301,9 +301,9 @@ not built yet and is listed in ``signoff/pending``.
        testbench starts from the operating point of the channel asleep with
        iref off, and WAKE_CYCLES is 30. The vcm divider was brought to
        6.5 kohm segments once the first runs gave 2.72 us at ss_hot and
-       2.83 us at the high-passive crossing. The wake now takes 1.37 to
-       1.75 us (ss_cold), and the first frame after it recovers within
-       0.48 mV.
+       2.83 us at the high-passive crossing. The wake now takes 1.39 to
+       1.76 us (ss_cold), and the first frame after it recovers within
+       0.44 mV.
      - rows wake_time, recovery_after_wake, input_high_after_wake and
        input_low_after_wake at every corner
    * - E3
@@ -316,7 +316,7 @@ not built yet and is listed in ``signoff/pending``.
        runs again. The logic's leakage and its power at 10 MHz come from the
        flow's power report and are added to the analog average in the
        datasheet.
-     - row logic_bench; row average_power (analog, 8.40 uW at tt); the flow
+     - row logic_bench; row average_power (analog, 8.39 uW at tt); the flow
        testbench's power_leakage_uw and power_total_uw
    * - E4
      - irefdist keeps feeding every channel's iref from vdd in sleep, and
@@ -434,10 +434,13 @@ nodes saved.
        |vgs|, |vgd| or |vds| of any MOSFET over its rating. The shifter's
        keepers are 0.42/4 um, its pairs and buffer stacks are held low by
        NMOS, and its coupled tracks are apart (design notes, Switch and
-       level shifter). stress_burst and stress_burst_idle hold at tt and
-       the ss corners and miss only at ff_hot, where vdd5 is the rating.
-       stress_burst_wake also misses at tt, ss_hot and ss_hot_low through
-       the bias block, and stress_startup at tt through the trim DAC
-       (design notes, Benches).
+       level shifter), its sense nodes have keepers gated by the other
+       sense, and the trim DAC's inputs are shielded and loaded (design
+       notes, Trim DAC). In the sign-off run stress_burst, stress_burst_idle
+       and stress_startup hold at tt and the ss corners and miss only at
+       ff_hot (1.031, 1.025 and 1.027), where vdd5 is the rating.
+       stress_burst_wake misses at tt (1.124), ss_hot and ss_hot_low
+       through the bias block's replica drain, and at ff_hot through the
+       trim DAC. The four rows are open in ``signoff/pending``.
      - rows stress_burst, stress_burst_idle, stress_burst_wake and
        stress_startup at every corner; ``tests/test_device_stress.py``

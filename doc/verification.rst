@@ -296,19 +296,20 @@ wrote for startup at tt in supply order 0, with every leaf extracted.
 ``.ci/run`` prints the wall time and the CPU time (user and system, with
 every process that the run started) of each ``signoff run``, the CPU time of
 all of them together and the wall time of the whole run. The sign-off run
-that the README's results table comes from took, with eight cores, 1168 s
-of wall time and 132 CPU-minutes for ``signoff/cicrx.toml`` (the model
-testbench, the OpenROAD flow of the logic and the planted faults included).
-The sleep mode added about 21 CPU-minutes to the 111 of the sign-off run
-before it. The largest share is the burst testbench's first frame after
-waking, a 3.7 us run at the testbench's 0.2 ns step, which took about 2
-CPU-minutes in a single ``signoff sim`` run at tt and runs at every corner.
-At that CPU time a machine with two cores needs about 66 minutes for the
-channel's configuration. ``.ci/run`` on a clean clone of the same sources,
-with eight cores and an empty HOME, took 1235 s after its package
-installation. ``signoff run signoff/cicrx.toml`` took 1055 s of wall time
-and 120 CPU-minutes there, and the seven configurations together 124
-CPU-minutes.
+that the README's results table comes from is the one that ``.ci/run`` made
+on a clean clone of commit 346510d with eight cores and an empty HOME. It
+took 1098 s after the package installation. ``signoff run
+signoff/cicrx.toml`` took 840 s of wall time and 100 CPU-minutes there (the
+model testbench, the OpenROAD flow of the logic and the planted faults
+included), and the eight configurations together 107 CPU-minutes, of which
+``signoff/channel.toml`` took 2.8. At that CPU time a machine with two
+cores needs about 50 minutes for the channel's configuration. The sign-off
+run of the sleep mode had taken 132 CPU-minutes. The comparator testbench
+saves about 12 of them (below). With the macro extracted flat the rest of
+the run took 100 CPU-minutes against about 120 before, though the two runs
+shared the machine with different loads, and the device-stress saves of
+the burst and startup testbenches cost about 5 and 10 % of those
+testbenches at tt in single runs.
 
 The comparator testbench once ran to the end of its ramp at the default
 reltol of 1e-3, with the 0.2 ns step cap that its print step implies. Its
@@ -2200,7 +2201,7 @@ Calibration over 1000 offset draws and echo records at tt
      - Status
    * - calibration residual
      - max 10
-     - 6.85
+     - 6.89
      - mV
      - model, 30 samples, 1000 draws
      - met
@@ -2212,13 +2213,13 @@ Calibration over 1000 offset draws and echo records at tt
      - reported
    * - output offset at mid-code, mean
      - ..
-     - -1.57
+     - -1.48
      - mV
      - model, 30 samples, 1000 draws
      - reported
    * - output offset at mid-code, sigma
      - ..
-     - 2.01
+     - 1.97
      - mV
      - model, 30 samples, 1000 draws
      - reported
@@ -2230,7 +2231,7 @@ Calibration over 1000 offset draws and echo records at tt
      - met
    * - dac step at the output
      - ..
-     - 0.550
+     - 0.549
      - mV
      - model, 30 samples, 1000 draws
      - reported
@@ -2276,8 +2277,14 @@ the drawn core with, so the same patch is now aimed at the lvs check of
      - Item that catches it
    * - tia_rz_shorted (layout)
      - the via stack from the top plate of Cc is carried on down to the d2
-       end of Rz, so Cc returns straight to the first-stage output
-     - phase_margin_open
+       end of Rz, so Cc returns straight to the first-stage output. Its
+       build remakes the tia leaf and both macros from it
+     - phase_margin_open on the extracted cicrx_open
+   * - cicrx_g_sh_via_missing (layout of the macro)
+     - the stack that lifts g_sh off its metal1 lead in
+       ``layout/cicrx.tcl`` starts at metal2, so the shunt gate of the switch
+       is cut from the shifter
+     - lvs of cicrx (``signoff/channel.toml``)
    * - trsw_via_parity (layout)
      - the lower row of via1 takes the parity of the upper row, which joins
        xdcr, tia_in and vpre to mid

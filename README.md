@@ -95,110 +95,135 @@ in sleep and is recharged at every wake.
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/cicrx.toml` on the sources of the
-commit that carries this table. Every leaf (tia with Rf, Cf and Cc, trsw, lsdyn, idac, comp and
-bias) is drawn, so every testbench simulates the leaves' netlists as Magic extracts them from the
-GDS built by `make layout` (capacitance only). The Source column says "extracted" for each such
-row. Only the channel's top-level wires, which are not drawn, keep estimated wire loads. The corners are those of the specification, tt (1.8 V, 5.0 V, 27 C), ss_cold
-(1.71 V, 4.5 V, -20 C), ss_hot (1.71 V, 4.5 V, 85 C) and ff_hot (1.89 V, 5.5 V, 85 C), and
-ss_hot_low (1.71 V, 4.5 V, 85 C with the passives low), the least damped loop. Mismatch rows use
-fixed seeds at tt. Rows of the specification come first, then the project's own rows. The table
-is written by scripts/results_table.py from that run's values.csv and run folders. Rows that are
-not met or not built yet are listed with their reasons in signoff/pending, which CI prints.
+Every figure below is from one run of `signoff run signoff/cicrx.toml`, the one that `.ci/run`
+made on a clean clone of commit 346510d with an empty HOME. The commits after it change only
+documents and plots. The channel is drawn as one macro, so every testbench of the
+channel simulates the flat netlist that Magic extracts from the macro's GDS built by
+`make layout` (capacitance only), and the testbenches of one leaf simulate that leaf as
+extracted. The Source column says "extracted macro cicrx" (or cicrx_open, for the loop
+testbench) for the first and "extracted" for the second. The corners are those of the
+specification, tt (1.8 V, 5.0 V, 27 C), ss_cold (1.71 V, 4.5 V, -20 C), ss_hot (1.71 V, 4.5 V,
+85 C) and ff_hot (1.89 V, 5.5 V, 85 C), and ss_hot_low (1.71 V, 4.5 V, 85 C with the passives
+low), the least damped loop. Mismatch rows use fixed seeds at tt. Rows of the specification come
+first, then the project's own rows. The table is written by scripts/results_table.py from that
+run's values.csv and run folders. Rows that are not met or not built yet are listed with their
+reasons in signoff/pending, which CI prints.
 
 <!-- results -->
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | ss_hot_low | Source |
 |---|---|---|---|---|---|---|---|---|
-| transimpedance | >= 71 and <= 77 | dBohm | 73.9 | 74.8 | 75.17 | 72.83 | 72.7 | extracted |
-| bandwidth | >= 10 | MHz | 18.74 | 15.52 | 14.41 | 21.73 | 22.27 | extracted |
-| bandwidth_stretch | >= 14 (stretch) | MHz | 18.74 | 15.52 | 14.41 | 21.73 | 22.27 | extracted |
-| peaking | <= 1 | dB | 0.03064 | 0 | 0 | 0.4135 | 0.3735 | extracted |
-| phase_margin | >= 55 | deg | 71.06 | 78.93 | 75.78 | 63.32 | 64.19 | extracted |
-| noise | <= 12 | pA/rtHz | 6.225 | 5.338 | 7.002 | 7.449 | 7.175 | extracted |
-| noise_stretch | <= 8 (stretch) | pA/rtHz | 6.225 | 5.338 | 7.002 | 7.449 | 7.175 | extracted |
-| recovery | <= 10 | mV | 0.1664 | 0.5099 | 0.6572 | 0.03289 | 0.04647 | extracted |
-| input_low | >= -0.3 | V | 0.2416 | 0.2754 | 0.3001 | 0.2208 | 0.27 | extracted |
-| input_high | <= 1.98 | V | 0.7712 | 0.7452 | 0.697 | 0.7832 | 0.744 | extracted |
-| cal_cycles | <= 80 | cycles | 43 | 43 | 43 | 43 | 43 | extracted |
-| cal_residual | <= 10 | mV | 5.209 (worst of 20 samples) |  |  |  |  | extracted |
-| cal_residual_corners | <= 10 | mV | 0.0236 | 0.4191 | 0.2085 | 0.5028 | 0.3245 | extracted |
-| offset_before_trim | reported | mV | 1.812 (sigma of 20 samples) |  |  |  |  | extracted |
-| comparator_offset | <= 3 | mV | 1.958 (sigma of 30 samples) |  |  |  |  | extracted |
-| power | <= 6 | mW | 1.357 |  |  |  |  | extracted |
-| startup | <= 20 | us | 4.852 (supply_order=0), 0.0002612 (supply_order=1) | 4.852 (supply_order=0), 0.0002107 (supply_order=1) | 4.852 (supply_order=0), 0.0002548 (supply_order=1) | 4.854 (supply_order=0), 0.0002354 (supply_order=1) | 4.852 (supply_order=0), 0.0003218 (supply_order=1) | extracted |
-| function_typical | >= 71 and <= 77 | dBohm | 73.81 |  |  |  |  | extracted |
-| function | >= 69 and <= 78 | dBohm | 73.81 | 74.21 | 74.63 | 73.12 | 72.96 | extracted |
-| model_bandwidth | <= 10 | % | 0.4971 | 1.343 | 0.0245 | 5 | 3.545 | model, from blocks: extracted |
+| transimpedance | >= 71 and <= 77 | dBohm | 73.9 | 74.8 | 75.17 | 72.83 | 72.7 | extracted macro cicrx |
+| bandwidth | >= 10 | MHz | 18.74 | 15.53 | 14.42 | 21.72 | 22.27 | extracted macro cicrx |
+| bandwidth_stretch | >= 14 (stretch) | MHz | 18.74 | 15.53 | 14.42 | 21.72 | 22.27 | extracted macro cicrx |
+| peaking | <= 1 | dB | 0.0332 | 0 | 0 | 0.4228 | 0.3822 | extracted macro cicrx |
+| phase_margin | >= 55 | deg | 70.98 | 78.88 | 75.72 | 63.21 | 64.08 | extracted macro cicrx_open |
+| noise | <= 12 | pA/rtHz | 6.218 | 5.334 | 6.995 | 7.438 | 7.166 | extracted macro cicrx |
+| noise_stretch | <= 8 (stretch) | pA/rtHz | 6.218 | 5.334 | 6.995 | 7.438 | 7.166 | extracted macro cicrx |
+| recovery | <= 10 | mV | 0.4141 | 0.1065 | 0.2014 | 0.4529 | 0.3965 | extracted macro cicrx |
+| input_low | >= -0.3 | V | 0.2455 | 0.2749 | 0.2755 | 0.2076 | 0.2558 | extracted macro cicrx |
+| input_high | <= 1.98 | V | 0.7722 | 0.7439 | 0.7022 | 0.7853 | 0.7482 | extracted macro cicrx |
+| cal_cycles | <= 80 | cycles | 43 | 43 | 43 | 43 | 43 | extracted macro cicrx |
+| cal_residual | <= 10 | mV | 4.27 (worst of 20 samples) |  |  |  |  | extracted macro cicrx |
+| cal_residual_corners | <= 10 | mV | 0.024 | 0.4194 | 0.2082 | 0.5025 | 0.1203 | extracted macro cicrx |
+| offset_before_trim | reported | mV | 1.479 (sigma of 20 samples) |  |  |  |  | extracted macro cicrx |
+| comparator_offset | <= 3 | mV | 1.971 (sigma of 30 samples) |  |  |  |  | extracted |
+| power | <= 6 | mW | 1.356 |  |  |  |  | extracted macro cicrx |
+| startup | <= 20 | us | 4.852 (supply_order=0), 0.000116 (supply_order=1) | 4.852 (supply_order=0), 0.0001381 (supply_order=1) | 4.852 (supply_order=0), 0.0002887 (supply_order=1) | 4.854 (supply_order=0), 0.0001511 (supply_order=1) | 4.852 (supply_order=0), 0.0002761 (supply_order=1) | extracted macro cicrx |
+| function_typical | >= 71 and <= 77 | dBohm | 73.82 |  |  |  |  | extracted macro cicrx |
+| function | >= 69 and <= 78 | dBohm | 73.82 | 74.21 | 74.64 | 73.13 | 72.97 | extracted macro cicrx |
+| model_bandwidth | <= 10 | % | 0.5674 | 1.245 | 0.05684 | 5.008 | 3.579 | model, from blocks: extracted |
 | model_boundary | <= 0.2 | mm | 0.01013 | 0.008904 | 0.01132 | 0.01166 | 0.01145 | model, from blocks: extracted |
 | logic_bench | <= 0 | count | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | <= 0 | count | 0 |  |  |  |  | RTL in Icarus |
 | logic_setup_slack | >= 0 | ns | 27.5 |  |  |  |  | routed logic, slow and fast Liberty |
 | logic_hold_slack | >= 0 | ns | 0.147 |  |  |  |  | routed logic, slow and fast Liberty |
 | logic_violations | <= 0 | count | 0 |  |  |  |  | routed logic, slow and fast Liberty |
-| phase_margin_open | >= 45 | deg | 74.45 | 68.11 | 75.98 | 71.98 | 67.3 | extracted |
-| noise_low_supply | <= 12 | pA/rtHz |  |  |  | 7.73 (vdd=1.71 vdd5=4.5) |  | extracted |
-| phase_margin_low_supply | >= 55 | deg |  |  |  | 63.23 (vdd=1.71 vdd5=4.5) |  | extracted |
-| phase_margin_open_low_supply | >= 45 | deg |  |  |  | 73.9 (vdd=1.71 vdd5=4.5) |  | extracted |
+| phase_margin_open | >= 45 | deg | 74.41 | 67.73 | 75.85 | 72.18 | 67.5 | extracted macro cicrx_open |
+| noise_low_supply | <= 12 | pA/rtHz |  |  |  | 7.72 (vdd=1.71 vdd5=4.5) |  | extracted macro cicrx |
+| phase_margin_low_supply | >= 55 | deg |  |  |  | 63.12 (vdd=1.71 vdd5=4.5) |  | extracted macro cicrx_open |
+| phase_margin_open_low_supply | >= 45 | deg |  |  |  | 74.11 (vdd=1.71 vdd5=4.5) |  | extracted macro cicrx_open |
 | switch_ron | <= 100 | ohm | 56.77 | 53.83 | 74.72 | 61.65 | 74.72 | extracted |
 | switch_capacitance | <= 500 | fF | 332.4 | 335.1 | 337.2 | 329 | 337.2 | extracted |
-| shifter_delay | <= 5 | ns | 2.061 | 2.299 | 2.684 | 1.93 | 2.683 | extracted |
-| shifter_delay_hold | <= 5 | ns | 3.181 | 3.527 | 4.177 | 2.956 | 4.176 | extracted |
-| shifter_td | >= 8 and <= 15 | ns | 11.71 | 14.16 | 14.19 | 10.33 | 11.74 | extracted |
-| shifter_td_off | >= 8 and <= 15 | ns | 10.83 | 12.9 | 12.85 | 10.16 | 9.974 | extracted |
-| shifter_td_hold | >= 8 and <= 15 | ns | 11.01 | 13.45 | 13.18 | 9.695 | 10.73 | extracted |
-| shifter_td_cold | >= 8 and <= 15 | ns |  |  |  | 9.65 (temp=-20) |  | extracted |
-| shifter_td_off_cold | >= 8 and <= 15 | ns |  |  |  | 9.166 (temp=-20) |  | extracted |
-| shifter_td_hold_cold | >= 8 and <= 15 | ns |  |  |  | 9.19 (temp=-20) |  | extracted |
-| shifter_break_before_make | >= 0.5 | ns | 2.387 | 2.648 | 3.495 | 2.223 | 3.495 | extracted |
-| shifter_break_before_make_off | >= 0.5 | ns | 2.415 | 2.708 | 3.583 | 2.165 | 3.583 | extracted |
-| shifter_break_before_make_hold | >= 0.5 | ns | 2.36 | 2.625 | 3.455 | 2.195 | 3.456 | extracted |
-| shifter_charge | <= 10 | pC | 3.687 | 3.015 | 3.195 | 4.303 | 3.195 | extracted |
-| shifter_static_current | <= 0.1 | uA | 0.0003224 | 0.0004882 | 0.0009554 | 0.00592 | 0.0008068 | extracted |
-| shifter_retention | >= 20 | ms | 2497 | 1249 | 9989 | 9986 | 908.1 | extracted |
-| recovery_after_idle | <= 10 | mV | 0.0001095 (idle=1) | 0.0002265 (idle=1) | 0.0001224 (idle=1) | 0.0004453 (idle=1) | 0.0009241 (idle=1) | extracted |
-| input_high_after_idle | <= 1.98 | V | 0.6328 (idle=1) | 0.5958 (idle=1) | 0.5968 (idle=1) | 0.6624 (idle=1) | 0.5902 (idle=1) | extracted |
-| input_low_after_idle | >= -0.3 | V | 0.5886 (idle=1) | 0.5548 (idle=1) | 0.5539 (idle=1) | 0.6107 (idle=1) | 0.5221 (idle=1) | extracted |
-| sleep_current | <= 1 | uA | 0.1182 |  |  |  |  | extracted |
-| sleep_current_corners | <= 10 | uA | 0.1182 | 0.1043 | 0.1483 | 1.596 | 0.1392 | extracted |
-| sleep_gate_s1 | <= 0.4 | V | 0.0001128 | 0.0004308 | 9.834e-05 | 5.634e-05 | 0.0004108 | extracted |
-| sleep_gate_s2 | <= 0.4 | V | 0.0003246 | 0.000111 | 8.152e-05 | 0.0004576 | 0.0002927 | extracted |
-| sleep_input_high | <= 1.98 | V | 0.4976 | 0.4895 | 0.4956 | 0.4929 | 0.4515 | extracted |
-| sleep_input_low | >= -0.3 | V | 0.02453 | 0.0205 | 0.02577 | 0.03043 | 0.02656 | extracted |
-| wake_time | <= 3 | us | 1.487 | 1.752 | 1.698 | 1.37 | 1.496 | extracted |
-| recovery_after_wake | <= 10 | mV | 0.03712 (wake=1) | 0.4823 (wake=1) | 0.1775 (wake=1) | 0.08658 (wake=1) | 0.1519 (wake=1) | extracted |
-| input_high_after_wake | <= 1.98 | V | 0.807 (wake=1) | 0.8034 (wake=1) | 0.75 (wake=1) | 0.7805 (wake=1) | 0.7544 (wake=1) | extracted |
-| input_low_after_wake | >= -0.3 | V | 0.0143 (wake=1) | 0.00289 (wake=1) | 0.04566 (wake=1) | 0.07743 (wake=1) | 0.04627 (wake=1) | extracted |
-| average_power | <= 10 | uW | 8.397 |  |  |  |  | extracted |
-| startup_gate_s1 | <= 0.4 | V | 0.07333 (supply_order=0), 0.08781 (supply_order=1) | 0.08443 (supply_order=0), 0.09859 (supply_order=1) | 0.07115 (supply_order=0), 0.08011 (supply_order=1) | 0.06043 (supply_order=0), 0.07122 (supply_order=1) | 0.07207 (supply_order=0), 0.08002 (supply_order=1) | extracted |
-| startup_gate_s2 | <= 0.4 | V | 0.1003 (supply_order=0), 0.2022 (supply_order=1) | 0.1164 (supply_order=0), 0.211 (supply_order=1) | 0.09612 (supply_order=0), 0.1854 (supply_order=1) | 0.0813 (supply_order=0), 0.1841 (supply_order=1) | 0.09686 (supply_order=0), 0.1852 (supply_order=1) | extracted |
-| startup_input_high | <= 1.98 | V | 0.7502 (supply_order=0), 0.7505 (supply_order=1) | 0.7595 (supply_order=0), 0.7601 (supply_order=1) | 0.6873 (supply_order=0), 0.6876 (supply_order=1) | 0.7229 (supply_order=0), 0.7251 (supply_order=1) | 0.7026 (supply_order=0), 0.7035 (supply_order=1) | extracted |
-| startup_input_low | >= -0.3 | V | -0.0007196 (supply_order=0), -6.31e-19 (supply_order=1) | -0.0008561 (supply_order=0), 7.497e-20 (supply_order=1) | -0.000639 (supply_order=0), -4.62e-18 (supply_order=1) | -0.0005597 (supply_order=0), -1.757e-17 (supply_order=1) | -0.0005987 (supply_order=0), -6.481e-19 (supply_order=1) | extracted |
+| shifter_delay | <= 5 | ns | 1.613 | 1.8 | 2.086 | 1.521 | 2.085 | extracted |
+| shifter_delay_hold | <= 5 | ns | 2.598 | 2.882 | 3.288 | 2.477 | 3.288 | extracted |
+| shifter_td | >= 8 and <= 15 | ns | 11.71 | 14.2 | 14.29 | 10.29 | 11.95 | extracted |
+| shifter_td_off | >= 8 and <= 15 | ns | 10.6 | 12.6 | 12.59 | 9.962 | 9.855 | extracted |
+| shifter_td_hold | >= 8 and <= 15 | ns | 11.15 | 13.65 | 13.58 | 9.735 | 11.24 | extracted |
+| shifter_td_cold | >= 8 and <= 15 | ns |  |  |  | 9.608 (temp=-20) |  | extracted |
+| shifter_td_off_cold | >= 8 and <= 15 | ns |  |  |  | 8.966 (temp=-20) |  | extracted |
+| shifter_td_hold_cold | >= 8 and <= 15 | ns |  |  |  | 9.148 (temp=-20) |  | extracted |
+| shifter_break_before_make | >= 0.5 | ns | 2.29 | 2.609 | 3.385 | 2.086 | 3.384 | extracted |
+| shifter_break_before_make_off | >= 0.5 | ns | 2.332 | 2.688 | 3.499 | 2.032 | 3.501 | extracted |
+| shifter_break_before_make_hold | >= 0.5 | ns | 2.264 | 2.586 | 3.347 | 2.055 | 3.348 | extracted |
+| shifter_charge | <= 10 | pC | 3.325 | 2.786 | 2.898 | 3.885 | 2.897 | extracted |
+| shifter_static_current | <= 0.1 | uA | 0.0005948 | 0.0002878 | 0.000924 | 0.007868 | 0.0008872 | extracted |
+| shifter_retention | >= 20 | ms | 9990 | 4995 | 9990 | 9989 | 9990 | extracted |
+| recovery_after_idle | <= 10 | mV | 0.04513 (idle=1) | 0.07682 (idle=1) | 0.03836 (idle=1) | 0.04496 (idle=1) | 0.06038 (idle=1) | extracted macro cicrx |
+| input_high_after_idle | <= 1.98 | V | 0.6381 (idle=1) | 0.5943 (idle=1) | 0.6011 (idle=1) | 0.6619 (idle=1) | 0.5903 (idle=1) | extracted macro cicrx |
+| input_low_after_idle | >= -0.3 | V | 0.5893 (idle=1) | 0.5549 (idle=1) | 0.5554 (idle=1) | 0.6131 (idle=1) | 0.5276 (idle=1) | extracted macro cicrx |
+| sleep_current | <= 1 | uA | 0.1186 |  |  |  |  | extracted macro cicrx |
+| sleep_current_corners | <= 10 | uA | 0.1186 | 0.1044 | 0.149 | 1.598 | 0.1398 | extracted macro cicrx |
+| sleep_gate_s1 | <= 0.4 | V | 0.002282 | 0.002176 | 0.00119 | 0.001117 | 0.0004531 | extracted macro cicrx |
+| sleep_gate_s2 | <= 0.4 | V | 0.001882 | 0.002149 | 0.001 | 0.000849 | 0.0006243 | extracted macro cicrx |
+| sleep_input_high | <= 1.98 | V | 0.4997 | 0.4867 | 0.4976 | 0.5006 | 0.4465 | extracted macro cicrx |
+| sleep_input_low | >= -0.3 | V | 0.02457 | 0.02052 | 0.02582 | 0.0305 | 0.0266 | extracted macro cicrx |
+| wake_time | <= 3 | us | 1.506 | 1.755 | 1.697 | 1.389 | 1.516 | extracted macro cicrx |
+| recovery_after_wake | <= 10 | mV | 0.02213 (wake=1) | 0.435 (wake=1) | 0.155 (wake=1) | 0.1448 (wake=1) | 0.1996 (wake=1) | extracted macro cicrx |
+| input_high_after_wake | <= 1.98 | V | 0.8102 (wake=1) | 0.8066 (wake=1) | 0.7505 (wake=1) | 0.7831 (wake=1) | 0.7569 (wake=1) | extracted macro cicrx |
+| input_low_after_wake | >= -0.3 | V | 0.01429 (wake=1) | 0.00252 (wake=1) | 0.04554 (wake=1) | 0.07782 (wake=1) | 0.04652 (wake=1) | extracted macro cicrx |
+| average_power | <= 10 | uW | 8.393 |  |  |  |  | extracted macro cicrx |
+| coupling_g_s1 | <= 1 | fF | 0 |  |  |  |  | extracted macro cicrx |
+| coupling_g_s2 | <= 1 | fF | 0.01043 |  |  |  |  | extracted macro cicrx |
+| coupling_g_sh | <= 1 | fF | 0 |  |  |  |  | extracted macro cicrx |
+| coupling_rx_gate | <= 1 | fF | 0.08619 |  |  |  |  | extracted macro cicrx |
+| coupling_hold | <= 1 | fF | 0.08814 |  |  |  |  | extracted macro cicrx |
+| coupling_strobe | <= 1 | fF | 0 |  |  |  |  | extracted macro cicrx |
+| coupling_pd | <= 1 | fF | 0 |  |  |  |  | extracted macro cicrx |
+| coupling_trim | <= 1 | fF | 0.1933 |  |  |  |  | extracted macro cicrx |
+| tia_in_ground | <= 50 | fF | 44.89 |  |  |  |  | extracted macro cicrx |
+| startup_gate_s1 | <= 0.4 | V | 0.1265 (supply_order=0), 0.1491 (supply_order=1) | 0.1453 (supply_order=0), 0.1674 (supply_order=1) | 0.1193 (supply_order=0), 0.135 (supply_order=1) | 0.1001 (supply_order=0), 0.1188 (supply_order=1) | 0.1199 (supply_order=0), 0.135 (supply_order=1) | extracted macro cicrx |
+| startup_gate_s2 | <= 0.4 | V | 0.1716 (supply_order=0), 0.3078 (supply_order=1) | 0.1991 (supply_order=0), 0.3263 (supply_order=1) | 0.1627 (supply_order=0), 0.2817 (supply_order=1) | 0.1375 (supply_order=0), 0.2717 (supply_order=1) | 0.1648 (supply_order=0), 0.2816 (supply_order=1) | extracted macro cicrx |
+| startup_input_high | <= 1.98 | V | 0.7495 (supply_order=0), 0.7508 (supply_order=1) | 0.7612 (supply_order=0), 0.7615 (supply_order=1) | 0.6878 (supply_order=0), 0.688 (supply_order=1) | 0.724 (supply_order=0), 0.7244 (supply_order=1) | 0.7034 (supply_order=0), 0.7045 (supply_order=1) | extracted macro cicrx |
+| startup_input_low | >= -0.3 | V | -0.001579 (supply_order=0), -5.265e-18 (supply_order=1) | -0.001746 (supply_order=0), -6.771e-19 (supply_order=1) | -0.001367 (supply_order=0), 8.644e-20 (supply_order=1) | -0.001204 (supply_order=0), -6.592e-19 (supply_order=1) | -0.001299 (supply_order=0), 1.711e-18 (supply_order=1) | extracted macro cicrx |
+| stress_burst | <= 1 |  | 0.9714 | 0.9305 | 0.9241 | 1.031 | 0.9242 | extracted macro cicrx |
+| stress_burst_idle | <= 1 |  | 0.9714 (idle=1) | 0.9314 (idle=1) | 0.9241 (idle=1) | 1.025 (idle=1) | 0.9242 (idle=1) | extracted macro cicrx |
+| stress_burst_wake | <= 1 |  | 1.124 (wake=1) | 0.9754 (wake=1) | 1.063 (wake=1) | 1.046 (wake=1) | 1.026 (wake=1) | extracted macro cicrx |
+| stress_startup | <= 1 |  | 0.9781 (supply_order=0), 0.978 (supply_order=1) | 0.9357 (supply_order=0), 0.9358 (supply_order=1) | 0.9294 (supply_order=0), 0.9295 (supply_order=1) | 1.027 (supply_order=0), 1.027 (supply_order=1) | 0.9294 (supply_order=0), 0.9294 (supply_order=1) | extracted macro cicrx |
 | dac_monotonic | >= 1 | flag | 1 | 1 | 1 | 1 | 1 | extracted |
-| dac_output_capacitance | <= 300 | fF | 33.01 | 32.19 | 33.48 | 35.04 | 33.97 | extracted |
+| dac_output_capacitance | <= 300 | fF | 33.36 | 32.54 | 33.82 | 35.39 | 34.32 | extracted |
 | dac_vcm_load | <= 1 | nA | 0 | 0 | 0 | 0 | 0 | extracted |
-| dac_settling | <= 2 | us | 1.231 | 1.011 | 1.186 | 1.078 | 1.137 | extracted |
+| dac_settling | <= 2 | us | 1.238 | 1.015 | 1.184 | 1.078 | 1.142 | extracted |
 | bias_loop_phase_margin | >= 45 | deg | 80.89 | 82.26 | 83.14 | 80.69 | 80.51 | extracted |
 | bias_boost_phase_margin | >= 45 | deg | 68.87 | 72.13 | 68.91 | 67.87 | 64.44 | extracted |
-| model_noise | <= 10 | % | 5.548 | 5.212 | 4.479 | 4.282 | 6.417 | model, from blocks: extracted |
-| cal_vcm_shift | <= 1 (stretch) | mV | 0.4762 | 0.2629 | 0.4407 | 0.7395 | 0.5376 | extracted |
-| precharge_droop | reported | mV | 253.7 | 263.3 | 251.9 | 264.8 | 256.9 | extracted |
-| precharge_step | reported | pC | 0.5492 | 0.6509 | 0.5531 | 0.6105 | 1.139 | extracted |
+| model_noise | <= 10 | % | 5.752 | 5.413 | 4.688 | 4.487 | 6.623 | model, from blocks: extracted |
+| cal_vcm_shift | <= 1 (stretch) | mV | 0.5185 | 0.2689 | 0.4811 | 0.728 | 0.5647 | extracted macro cicrx |
+| precharge_droop | reported | mV | 248 | 256.6 | 249.4 | 273.3 | 254.2 | extracted macro cicrx |
+| precharge_step | reported | pC | 0.5263 | 0.6807 | 0.5326 | 0.6301 | 1.082 | extracted macro cicrx |
 <!-- /results -->
 
-In that run every binding row and every project row is met at every corner with all six leaves
-extracted, and so are both stretch rows: the bandwidth is at least 14.4 MHz (ss_hot) and the
-noise at most 7.5 pA/rtHz (ff_hot), 7.7 pA/rtHz at ff with 1.71 V. The model's bandwidth agrees
-with the channel's ac testbench within 5.0 % (ff_hot) and its noise at 8 MHz with the noise
-testbench within 6.4 % (ss_hot_low), and its echo records place the fat-muscle boundary within
-0.012 mm. The routed calibration logic keeps 27.5 ns of setup and 0.15 ns of hold slack with no
-violation. Asleep, the channel draws 0.12 uA at tt and at most 1.60 uA (ff_hot), it wakes within
-1.75 us (ss_cold), the first frame after waking recovers within 0.48 mV (ss_cold), and the analog
-part averages 8.4 uW at 200 frames a second. Every planted fault is caught, and the verdict is
-SIGNOFF PASS. signoff/pending holds only the parts of the later work that are not built yet: the
-channel macro and the reference distribution of the seven-channel array. The plot below is the
-echo testbench's record at tt from the same run (doc/echo_tt.png, written by
-scripts/plot_echo.py): the calibration ends at 4.45 us, and the lower panel is the echo frame
-less the reference frame. doc/datasheet.rst has the curves of this run.
+In that run every binding row is met at every corner on the extracted macro, and so are the
+stretch rows: the bandwidth is at least 14.4 MHz (ss_hot), the noise at most 7.4 pA/rtHz (ff_hot),
+7.7 pA/rtHz at ff with 1.71 V, and the largest vcm shift at a comparator decision 0.73 mV
+(ff_hot). The model's bandwidth agrees with the channel's ac testbench within 5.0 % (ff_hot) and
+its noise at 8 MHz with the noise testbench within 6.6 % (ss_hot_low), and its echo records place
+the fat-muscle boundary within 0.012 mm. The routed calibration logic keeps 27.5 ns of setup and
+0.15 ns of hold slack with no violation. Asleep, the channel draws 0.12 uA at tt and at most
+1.60 uA (ff_hot), it wakes within 1.76 us (ss_cold), the first frame after waking recovers within
+0.44 mV (ss_cold), and the analog part averages 8.4 uW at 200 frames a second. On the drawn macro
+no control line couples more than 0.19 fF into tia_in (a trim line, inside the trim DAC), and
+tia_in has 44.9 fF to the supplies.
+
+Four project rows on the stress across devices are not met, so the verdict of the channel's
+configuration is SIGNOFF OPEN, with those rows in signoff/pending: stress_burst (1.031 at ff_hot,
+where vdd5 equals the 5 V devices' 5.5 V rating and the shifter's nodes pass the rails by tens of
+millivolts), stress_burst_idle (1.025 at ff_hot), stress_burst_wake (1.124 at tt, through the bias
+block's replica drain at wake) and stress_startup (1.027 at ff_hot, through the comparator). Every
+other row of the configuration is met, and every planted fault is caught. The other seven
+configurations end in SIGNOFF PASS. signoff/pending also holds the reference distribution of the
+seven-channel array, which is not built yet. The plot below is the echo testbench's record at tt
+from the same run (doc/echo_tt.png, written by scripts/plot_echo.py): the calibration ends at
+4.45 us, and the lower panel is the echo frame less the reference frame. The datasheet has the
+curves of this run.
 
 ![echo record at tt](doc/echo_tt.png)
 
