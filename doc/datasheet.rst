@@ -193,7 +193,9 @@ Electrical characteristics
 The table below is written by ``scripts/results_table.py --datasheet`` from
 the sign-off run (``signoff run signoff/cicrx.toml``) that ``.ci/run`` made
 on a clean clone of commit 346510d, with the channel drawn as one macro.
-Later commits change only documents and plots. Min and max are taken over the five corners of that run: tt
+Later commits change documents and plots, and the statement reader of the
+device-stress script, which gave the same figures in CI on the final
+commit. Min and max are taken over the five corners of that run: tt
 (1.8 V, 5.0 V, 27 C), ss_cold (1.71 V, 4.5 V, -20 C, passives high), ss_hot
 (1.71 V, 4.5 V, 85 C, passives high), ff_hot (1.89 V, 5.5 V, 85 C, passives
 low) and ss_hot_low (ss, 1.71 V, 4.5 V, 85 C, passives low). Typ is tt. The

@@ -96,8 +96,9 @@ in sleep and is recharged at every wake.
 ## Results
 
 Every figure below is from one run of `signoff run signoff/cicrx.toml`, the one that `.ci/run`
-made on a clean clone of commit 346510d with an empty HOME. The commits after it change only
-documents and plots. The channel is drawn as one macro, so every testbench of the
+made on a clean clone of commit 346510d with an empty HOME. The commits after it change
+documents and plots, and the statement reader of benches/device_stress.py, which gave the same
+figures in CI on the final commit. The channel is drawn as one macro, so every testbench of the
 channel simulates the flat netlist that Magic extracts from the macro's GDS built by
 `make layout` (capacitance only), and the testbenches of one leaf simulate that leaf as
 extracted. The Source column says "extracted macro cicrx" (or cicrx_open, for the loop
