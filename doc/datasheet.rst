@@ -11,8 +11,8 @@ skin-fat echo at 0.65 us is received on a settled output. The switch gates
 come from a crowbar-free dynamic level shifter. At reset a 6-bit SAR reads a
 StrongARM comparator on vout against vcm and sets a current DAC at the
 amplifier input, so vout starts centred on vcm. Between frames the channel
-sleeps with its trim code kept, draws only leakage, and wakes for the next
-frame within 3 us without a new calibration.
+sleeps with its trim code kept, draws only leakage once iref is switched
+off, and wakes for the next frame within 3 us without a new calibration.
 
 The IP consists of the analog channel (``spice/cicrx.spice`` and its six
 leaf cells) and the calibration logic (``rtl/cal_sar.sv``), which is placed
@@ -62,7 +62,8 @@ Analog channel (``cicrx``):
        must carry no DC load
    * - iref
      - current in
-     - 10 uA reference current into the bias block
+     - 10 uA reference current into the bias block. It is still sunk to
+       vss in power-down, so the system switches it off in sleep
    * - rx_gate
      - digital in
      - high closes the switch (receive), from cal_sar
@@ -502,9 +503,12 @@ table, at the corners named.
      - 10 uW
      - avg_power at tt
 
-The average-power testbench keeps iref off in sleep, as the wake testbench
-does, and reads 0.014 uW asleep. With iref still flowing the sleep
-testbench reads 0.12 uA, which would add about 0.2 uW to the average.
+The sleep testbench reads the vdd and vdd5 pins alone. iref stays
+connected in power-down: the bias block's reference diode stays between iref
+and vss and sinks the whole reference current. The average-power testbench
+keeps iref off in sleep, as the wake testbench does, and reads 0.014 uW
+asleep, so the average-power figure holds only when the system switches iref
+off in sleep.
 
 The calibration logic draws 1.79 uW of leakage with its clock stopped and
 44.9 uW clocked at 10 MHz, the higher of the routed logic's slow and fast

@@ -91,7 +91,10 @@ once pd is high and must run again from sleep falling. pd falls on the third ris
 sleep falls, and rx_gate may follow rx_en from the 31st. In pd the bias block opens the drain of
 its pbias reference branch, pulls pbias to vdd and nbias to vss and cuts the vcm divider at its
 vdd end, so the amplifier, the trim DAC and the vpre follower carry no current. vcm discharges
-in sleep and is recharged at every wake.
+in sleep and is recharged at every wake. The reference diode stays connected between iref and
+vss, so iref still sinks the whole reference current in pd. The channel therefore draws only
+leakage asleep, and averages the power given below, only when the system switches iref off in
+sleep.
 
 ## Results
 
@@ -209,10 +212,10 @@ stretch rows: the bandwidth is at least 14.4 MHz (ss_hot), the noise at most 7.4
 its noise at 8 MHz with the noise testbench within 6.6 % (ss_hot_low), and its echo records place
 the fat-muscle boundary within 0.012 mm. The routed calibration logic keeps 27.5 ns of setup and
 0.15 ns of hold slack with no violation. Asleep, the channel draws 0.12 uA at tt and at most
-1.60 uA (ff_hot), it wakes within 1.76 us (ss_cold), the first frame after waking recovers within
-0.44 mV (ss_cold), and the analog part averages 8.4 uW at 200 frames a second. On the drawn macro
-no control line couples more than 0.19 fF into tia_in (a trim line, inside the trim DAC), and
-tia_in has 44.9 fF to the supplies.
+1.60 uA (ff_hot) from vdd and vdd5, it wakes within 1.76 us (ss_cold), the first frame after
+waking recovers within 0.44 mV (ss_cold), and with iref switched off in sleep the analog part
+averages 8.4 uW at 200 frames a second. On the drawn macro no control line couples more than
+0.19 fF into tia_in (a trim line, inside the trim DAC), and tia_in has 44.9 fF to the supplies.
 
 Four project rows on the stress across devices are not met, so the verdict of the channel's
 configuration is SIGNOFF OPEN, with those rows in signoff/pending: stress_burst (1.031 at ff_hot,
